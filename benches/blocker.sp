@@ -1,0 +1,48 @@
+* pudrx blocker bench: gain drop with a -6 dBm blocker at f_lo + 21.65 MHz
+* (row blocker_gain_drop). The conversion gain is measured as in the gain bench (tone at
+* f_lo, -40 dBm, runs at 0 and 180 deg, outputs averaged over the last 100 LO cycles after
+* 1 us), once without and once with the blocker; 100 LO cycles are 5 blocker beat periods,
+* so the average holds no blocker term. gain_drop_db = CG without - CG with.
+.include dut.inc
+.include stimulus.inc
+.include trim_search.inc
+.control
+set num_threads=1
+let b_f = @vflo[dc]
+let b_v = @vvsrf[dc]
+let b_a = 1e-6
+let b_b = 1e-6 + 100 / b_f
+let b_m = 1 / (20 * b_f)
+set b_vs = "$&b_v"
+set b_t1 = "$&b_a"
+set b_t2 = "$&b_b"
+set b_tm = "$&b_m"
+save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
+foreach b_on 0 1
+  alterparam blk_on = $b_on
+  foreach b_ph 0 180
+    alterparam rf_ph = $b_ph
+    reset
+    tran 10p $b_t2 0 $b_tm
+    meas tran b_ip avg v(bbi_p) from=$b_t1 to=$b_t2
+    meas tran b_in avg v(bbi_n) from=$b_t1 to=$b_t2
+    meas tran b_qp avg v(bbq_p) from=$b_t1 to=$b_t2
+    meas tran b_qn avg v(bbq_n) from=$b_t1 to=$b_t2
+    let b_di = b_ip - b_in
+    let b_dq = b_qp - b_qn
+    set b_di_{$b_on}_{$b_ph} = "$&b_di"
+    set b_dq_{$b_on}_{$b_ph} = "$&b_dq"
+  end
+end
+let b_i0 = ($b_di_0_0 - $b_di_0_180) / 2
+let b_q0 = ($b_dq_0_0 - $b_dq_0_180) / 2
+let b_i1 = ($b_di_1_0 - $b_di_1_180) / 2
+let b_q1 = ($b_dq_1_0 - $b_dq_1_180) / 2
+let cg_db = 20 * log10(2 * sqrt(b_i0^2 + b_q0^2) / $b_vs)
+let cg_blk_db = 20 * log10(2 * sqrt(b_i1^2 + b_q1^2) / $b_vs)
+let gain_drop_db = cg_db - cg_blk_db
+echo "cg_db = $&cg_db"
+echo "cg_blk_db = $&cg_blk_db"
+echo "gain_drop_db = $&gain_drop_db"
+.endc
+.end

@@ -1,0 +1,80 @@
+* pudrx gain bench: conversion gain (row conv_gain), V_CM and R_sw (review F1, F5)
+* The RF tone (-40 dBm available) sits at f_lo, phased to the centre of the phase-0 window.
+* Two runs, tone at 0 and 180 deg; the outputs are averaged over the last 100 LO cycles
+* after 1 us of settling; dV = (V(0) - V(180)) / 2 cancels DC offsets, and
+* CG = 20 log10(2 sqrt(dV_I^2 + dV_Q^2) / V_s) from the matched port voltage V_s / 2.
+* R_sw: phase 0 held on, a small-signal current into RF, (V(RF) - V(BI_P)) / I.
+.include dut.inc
+.include stimulus.inc
+.include trim_search.inc
+.control
+set num_threads=1
+let g_f = @vflo[dc]
+let g_v = @vvsrf[dc]
+let g_a = 1e-6
+let g_b = 1e-6 + 100 / g_f
+let g_m = 1 / (20 * g_f)
+set g_vs = "$&g_v"
+set g_t1 = "$&g_a"
+set g_t2 = "$&g_b"
+set g_tm = "$&g_m"
+save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
+* tone at 0 deg
+alterparam rf_ph = 0
+reset
+tran 10p $g_t2 0 $g_tm
+meas tran g_ip avg v(bbi_p) from=$g_t1 to=$g_t2
+meas tran g_in avg v(bbi_n) from=$g_t1 to=$g_t2
+meas tran g_qp avg v(bbq_p) from=$g_t1 to=$g_t2
+meas tran g_qn avg v(bbq_n) from=$g_t1 to=$g_t2
+let g_di = g_ip - g_in
+let g_dq = g_qp - g_qn
+set g_di0 = "$&g_di"
+set g_dq0 = "$&g_dq"
+* tone at 180 deg
+alterparam rf_ph = 180
+reset
+tran 10p $g_t2 0 $g_tm
+meas tran g_ip avg v(bbi_p) from=$g_t1 to=$g_t2
+meas tran g_in avg v(bbi_n) from=$g_t1 to=$g_t2
+meas tran g_qp avg v(bbq_p) from=$g_t1 to=$g_t2
+meas tran g_qn avg v(bbq_n) from=$g_t1 to=$g_t2
+let g_dvi = ($g_di0 - (g_ip - g_in)) / 2
+let g_dvq = ($g_dq0 - (g_qp - g_qn)) / 2
+let conv_gain_db = 20 * log10(2 * sqrt(g_dvi^2 + g_dvq^2) / $g_vs)
+let vcm_v = (g_ip + g_in + g_qp + g_qn) / 4
+let dvi_mv = g_dvi * 1e3
+let dvq_mv = g_dvq * 1e3
+echo "conv_gain_db = $&conv_gain_db"
+echo "vcm_v = $&vcm_v"
+echo "dvi_mv = $&dvi_mv"
+echo "dvq_mv = $&dvq_mv"
+* switch resistance: phase 0 held on, LO and tone stopped
+alterparam lo_run = 0
+alterparam ip_dc = 1
+alterparam qn_dc = 1
+alterparam rf_on = 0
+alterparam rsw_ac = 1
+reset
+op
+* DC stack (review F1), I TIA, P half: input X (BI_P), inverter gates G, rail VDDT
+let dc_vdd = @vvddref[dc]
+let dc_vx = v(xdut.bi_p)
+let dc_vy = v(bbi_p)
+let dc_vg = v(xdut.xcore.xtiai.xhp.g)
+let dc_vt = v(xdut.xcore.xtiai.vddt)
+let vgs_f_v = dc_vx - dc_vg
+let vsg_p_v = dc_vt - dc_vg
+let headroom_v = dc_vdd - dc_vt
+echo "vcm_in_v = $&dc_vx"
+echo "vcm_out_v = $&dc_vy"
+echo "vddt_v = $&dc_vt"
+echo "vgs_n_v = $&dc_vg"
+echo "vgs_f_v = $&vgs_f_v"
+echo "vsg_p_v = $&vsg_p_v"
+echo "headroom_v = $&headroom_v"
+ac lin 1 1e3 1e3
+let rsw_ohm = mag(v(rf) - v(xdut.bi_p))
+echo "rsw_ohm = $&rsw_ohm"
+.endc
+.end

@@ -1,0 +1,44 @@
+* pudrx noise bench: DSB noise figure at 1 MHz baseband (row nf_dsb)
+* The specification's estimate: .noise of the I TIA (its C_BB inside, bias and trim live)
+* with the mixer's baseband source R_th = 4 (R_s + R_sw) = 240 ohm at each input, the
+* switches held off. Each R_th is 200 ohm of source (4 R_s, the signal source's share)
+* and 40 ohm standing for the switch (part of the receiver's own noise). With S the
+* output noise density and N_s(T) = 2 x 4kT x 200 x |H|^2 the two source parts' share
+* (H from a differential AC run), F = (S - N_s(T_corner) + N_s(290 K)) / N_s(290 K), and
+* NF = 10 log10(F) + 10 log10(pi^2/8), the ideal 4-phase folding penalty (0.91 dB).
+.include dut.inc
+.include stimulus.inc
+* R_th at each I input; 1 F keeps the inputs' DC free
+rswp xdut.bi_p NSP1 40
+rsrp NSP1 NSP2 200
+vnsp NSP2 NSP3 DC 0 AC 0.5
+cnsp NSP3 0 1
+rswn xdut.bi_n NSN1 40
+rsrn NSN1 NSN2 200
+vnsn NSN2 NSN3 DC 0 AC 0.5 180
+cnsn NSN3 0 1
+.include trim_search.inc
+.control
+set num_threads=1
+alterparam lo_run = 0
+alterparam rf_on = 0
+reset
+op
+let n_tk = v(tempc) + 273.15
+set n_tk = "$&n_tk"
+noise v(bbi_p, bbi_n) vnsp lin 1 1e6 1e6
+let n_s = onoise_spectrum^2
+set n_s = "$&n_s"
+ac lin 1 1e6 1e6
+let n_h2 = mag(v(bbi_p) - v(bbi_n))^2
+let n_src_t = 2 * 4 * 1.380649e-23 * $n_tk * 200 * n_h2
+let n_src_0 = 2 * 4 * 1.380649e-23 * 290 * 200 * n_h2
+let n_f = ($n_s - n_src_t + n_src_0) / n_src_0
+let nf_dsb_db = 10 * log10(n_f) + 10 * log10(pi^2 / 8)
+let out_nv = sqrt($n_s) * 1e9
+let h_db = 10 * log10(n_h2)
+echo "nf_dsb_db = $&nf_dsb_db"
+echo "onoise_nv_rthz = $&out_nv"
+echo "h_diff_db = $&h_db"
+.endc
+.end
