@@ -4,6 +4,7 @@
 #   make trim CODE=n     TIA quiescent current at tt for code n at 1.62, 1.8 and 1.98 V
 #   make corners         every row at every corner, and the fixed-seed mismatch runs
 #   make test            the whole sign-off run, as CI runs it
+#   make spec            copy the last run's table and values (signoff's) into spec/
 #   make layout lvs pex model-check datasheet   not built yet (they say so and fail)
 SHELL := /bin/bash
 CONFIG := signoff/pudrx.toml
@@ -11,10 +12,10 @@ SIM := signoff sim $(CONFIG)
 LO ?= 433MHz
 CODE ?=
 
-.PHONY: typ trim corners test layout lvs pex model-check datasheet help
+.PHONY: typ trim corners test spec layout lvs pex model-check datasheet help
 
 help:
-	@sed -n '2,8p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,9p' Makefile | sed 's/^# \{0,1\}//'
 
 typ:
 	@if ! [[ "$(LO)" =~ ^[0-9]+(\.[0-9]+)?MHz$$ ]]; then \
@@ -33,6 +34,12 @@ corners:
 
 test:
 	signoff run $(CONFIG)
+
+# spec/table.md and spec/values.csv are written by signoff run; this copies the last
+# run's into the tracked folder (the README names the run and commit they come from).
+spec:
+	@test -f build/signoff/pudrx/spec/values.csv || { echo "make spec: no run yet (make test)" >&2; exit 1; }
+	cp build/signoff/pudrx/spec/table.md build/signoff/pudrx/spec/values.csv spec/
 
 layout lvs pex model-check datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
