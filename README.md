@@ -30,11 +30,14 @@ Every row of the specification (the locked limits, `signoff/pudrx.limits.toml`) 
 project's own rows (`signoff/pudrx.toml`), worst over the four corners (tt 1.80 V 27 C;
 ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C) and, where the row says
 so, over 20 fixed-seed mismatch samples a corner; every receiver bench runs at the trim
-code chosen for its corner and sample. Figures from `make test` (`signoff run
-signoff/pudrx.toml`) on a clean clone of commit ded993b, 8 cores, 23 minutes (the
-circuits and benches of this commit are those of ded993b); its table and values are in
-`spec/`. "On the schematic": no layout is drawn yet, so the rows the specification
-judges on the extracted core run on the schematic with estimated wire loads.
+code chosen for its corner and sample. Figures from `.ci/run` (which runs `make test`,
+`signoff run signoff/pudrx.toml`) with an empty HOME on a clean clone of commit bfadf9a,
+8 cores, 23 minutes, ending SIGNOFF OPEN: every failure is on the pending list (the
+model's row model_gain, not built). The circuits and benches of this commit are those of
+bfadf9a, and `spec/` holds that run's table and values. "On the schematic": no layout
+is drawn yet, so the rows the specification judges on the extracted core run on the
+schematic with estimated wire loads. `make typ LO=433MHz` on the same clone printed
+31.80 dB, -19.26 dB and 7.94 mA + 4.38 mA (7 minutes).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -57,9 +60,10 @@ judges on the extracted core run on the schematic with estimated wire loads.
 | wake_mismatch | at most 2 us | 0.74371 us | ss_cold sample 1 | met on the schematic |
 | bias_state_wake_mismatch | at most 10 % | 3.6668 % | ss_cold sample 5 | met on the schematic |
 
-The verdict of that run was SIGNOFF FAIL for one reason only: the pending list also
-named the stretch row nf_blocker, which fails nothing (signoff asks for such a row to be
-removed); it is gone from the list. model_gain stands pending (not built).
+An earlier run of commit ded993b (the same circuits and benches) gave the same values
+to the last digit of `spec/values.csv` and ended SIGNOFF FAIL for one reason only: its
+pending list also named the stretch row nf_blocker, under which nothing fails (signoff
+asks for such a row to be removed); bfadf9a removed it.
 
 Further figures of that run, at tt / ss_cold / ss_hot / ff_hot: conversion gain 31.80 /
 32.70 / 32.24 / 30.52 dB; trim code 8 / 11 / 11 / 4; NF 5.06 / 4.47 / 5.94 / 5.71 dB;
