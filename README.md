@@ -85,8 +85,8 @@ Two commands, from a clone, on a machine with the tools below:
 `make test` is `signoff run signoff/pudrx.toml`. It takes about 23 minutes
 on 8 cores.
 
-Tools the project needs (none is installed by the project; `.ci/run` installs make and
-Python from Debian and fails if a tool is missing):
+Tools the project needs (signoff, ngspice and the kit are the machine's own; `.ci/run`
+installs make and Python from Debian and fails if a tool is missing):
 - **`signoff`**, the project's sign-off tool. It judges every row of the specification
   from ngspice runs of the benches at every corner and mismatch sample, and compares the
   locked limits with `../shared/lock` by itself. Its last line decides: only
