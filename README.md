@@ -173,18 +173,21 @@ R_F from the TIA's unit bench and R_sw from the gain bench) against the benches 
 | Z_in at the RF pin, with the bench's 0.5 pF pad | 48.2 - j3.2 ohm | 49.7 - j10.9 ohm (s11) | 7.9 ohm |
 
 Inputs: A = 21.6 and R_F = 5.78 kohm (`signoff sim signoff/unit_tia.toml tia_op
---corner tt`, and the R_F device's value at tt), R_sw = 8.15 ohm (gain bench, run
-above): `python3 scripts/budget.py --a 21.6 --rf 5780 --rsw 8.145`. The equations leave
-out the switches' own capacitance at the RF node, which is most of the remaining
-reactance.
+--corner tt`: A = 21.59 and Z_in = R_F / (1 + A) = 255.5 ohm, so R_F = 5.77 kohm),
+R_sw = 8.15 ohm (gain bench, run above): `python3 scripts/budget.py --a 21.6 --rf 5780
+--rsw 8.145`. The equations leave out the switches' own capacitance at the RF node; the
+remaining difference is mostly reactance (-7.7 ohm), of the sign such a capacitance
+gives. That capacitance was not extracted or simulated on its own.
 
 ### Loops
 
 The TIA's differential loop is opened at its feedback pins by a Tian probe in the loop
 bench (row tia_phase_margin); the same bench drives the probes in common mode
-(`pm_cm_deg`). The replica loop (78 to 84 deg) and the CMFB loop (loop gain -0.9 to
-+3.6 dB, 127 deg or more where it crosses 0 dB) have their margins from the unit benches
-`bias_loop` and `tia_loop`.
+(`pm_cm_deg`). The replica loop's margin (78.5 to 83.7 deg over the four corners,
+`signoff sim signoff/unit_bias.toml bias_loop --corner C`) and the CMFB loop's (loop gain
+-0.9 to +3.6 dB, 127 deg or more where it crosses 0 dB, `signoff sim
+signoff/unit_tia.toml tia_loop --corner C`) come from the unit benches, which break
+those loops inside the blocks and so run on the schematic only.
 
 ## Documents
 

@@ -8,7 +8,7 @@ A second review of the plan raised two more cases; they are in `doc/design_revie
 
 | Finding | What must show it fixed | Covered here by | Status |
 |---|---|---|---|
-| F1 follower and inverter stack at 1.62 V, -40 C | DC stack table from operating points; conv_gain, nf_dsb, blocker_gain_drop at ss_cold | one native NMOS follower, no PMOS follower; the rail VDDT set by a current source (README, design: DC stack, printed by the gain bench); rows conv_gain, nf_dsb, blocker_gain_drop at every corner | met: DC stack closes at all four corners (headroom 0.221 V at ss_cold); conv_gain 32.70 dB, nf_dsb 4.47 dB, blocker_gain_drop 0.28 dB at ss_cold (README, run of ded993b) |
+| F1 follower and inverter stack at 1.62 V, -40 C | DC stack table from operating points; conv_gain, nf_dsb, blocker_gain_drop at ss_cold | one native NMOS follower, no PMOS follower; the rail VDDT set by a current source (README, design: DC stack, printed by the gain bench); rows conv_gain, nf_dsb, blocker_gain_drop at every corner | met: DC stack closes at all four corners (headroom 0.221 V at ss_cold); conv_gain 32.70 dB, nf_dsb 4.47 dB, blocker_gain_drop 0.28 dB at ss_cold (README: CI run of bfadf9a) |
 | F2 follower currents absorbing the supply | tia_iq_trimmed at four corners, 20 samples each; `make trim` at 1.62, 1.8, 1.98 V | every TIA current is a mirror of I_ref (follower sinks on VBN, the pair's rail source on VBP); the rail node VDDT absorbs supply and threshold; row tia_iq_trimmed (trim bench, 20 samples at each corner); `make trim CODE=n` | met: tia_iq_trimmed at most 3.48% over 4 corners x 20 samples; `make trim CODE=8` at tt (code 8 is tt's trimmed code): 3.726 / 3.757 / 3.778 mA at 1.62 / 1.8 / 1.98 V, within -0.8% / +0.6% of the 1.8 V value |
 | F3 C_BB too small, the mixer samples | C_BB at least 50 pF; CG and Z_in from the equations within 1 dB and 10 ohm of the gain and s11 benches at tt | C_BB 51 to 58 pF per node (accumulation PMOS, pudrx_tia); README table of CG and Z_in, equations against benches | met at tt: CG 0.40 dB from the equations, Z_in 7.9 ohm (README, design) |
 | F4 S11 measured LO-coherent terms | Z_in from phasor differences between 0 and 180 deg; tone-off run gives an undefined S11 | s11 bench (differences of the RF pin's voltage and current phasors); the tone-off case as a planted test | bench built; tone-off case pending |
