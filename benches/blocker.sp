@@ -10,8 +10,8 @@
 set num_threads=1
 let b_f = @vflo[dc]
 let b_v = @vvsrf[dc]
-let b_a = 1e-6
-let b_b = 1e-6 + 100 / b_f
+let b_a = @vtset[dc]
+let b_b = b_a + 100 / b_f
 let b_m = 1 / (20 * b_f)
 set b_vs = "$&b_v"
 set b_t1 = "$&b_a"

@@ -1,5 +1,7 @@
-* The device under test: the drawn core and the top of pudrx. The leaf blocks
-* (pudrx_lobuf, pudrx_mixer, pudrx_tia, pudrx_bias, pudrx_trim) come from signoff,
-* which supplies the cells of signoff/pudrx.toml: schematic, or extracted once drawn.
+* The device under test: the top of pudrx (circuits/pudrx.spice). Its cells come from
+* signoff, which supplies those of the configuration: in signoff/pudrx.toml the drawn core
+* (pudrx_core) from its extraction, and the LO buffers, the Q TIA and the trim DAC from
+* their schematics. The core's schematic is included here for a configuration that lists
+* its blocks instead (signoff drops it where the core is a listed cell).
 .include ../circuits/pudrx_core.spice
 .include ../circuits/pudrx.spice

@@ -1,7 +1,8 @@
-* pudrx gain bench: conversion gain (row conv_gain), V_CM and R_sw (review F1, F5)
+* pudrx gain bench: conversion gain (row conv_gain), V_CM and R_sw (review F1, F5); the
+* rest of the DC stack comes from the dcstack bench
 * The RF tone (-40 dBm available) sits at f_lo, phased to the centre of the phase-0 window.
 * Two runs, tone at 0 and 180 deg; the outputs are averaged over the last 100 LO cycles
-* after 1 us of settling; dV = (V(0) - V(180)) / 2 cancels DC offsets, and
+* after t_settle (0.5 us, the settling study in the README); dV = (V(0) - V(180)) / 2 cancels DC offsets, and
 * CG = 20 log10(2 sqrt(dV_I^2 + dV_Q^2) / V_s) from the matched port voltage V_s / 2.
 * R_sw: phase 0 held on, a small-signal current into RF, (V(RF) - V(BI_P)) / I.
 .include dut.inc
@@ -11,8 +12,8 @@
 set num_threads=1
 let g_f = @vflo[dc]
 let g_v = @vvsrf[dc]
-let g_a = 1e-6
-let g_b = 1e-6 + 100 / g_f
+let g_a = @vtset[dc]
+let g_b = g_a + 100 / g_f
 let g_m = 1 / (20 * g_f)
 set g_vs = "$&g_v"
 set g_t1 = "$&g_a"
@@ -57,22 +58,10 @@ alterparam rf_on = 0
 alterparam rsw_ac = 1
 reset
 op
-* DC stack (review F1), I TIA, P half: input X (BI_P), inverter gates G, rail VDDT
-let dc_vdd = @vvddref[dc]
 let dc_vx = v(xdut.bi_p)
 let dc_vy = v(bbi_p)
-let dc_vg = v(xdut.xcore.xtiai.xhp.g)
-let dc_vt = v(xdut.xcore.xtiai.vddt)
-let vgs_f_v = dc_vx - dc_vg
-let vsg_p_v = dc_vt - dc_vg
-let headroom_v = dc_vdd - dc_vt
 echo "vcm_in_v = $&dc_vx"
 echo "vcm_out_v = $&dc_vy"
-echo "vddt_v = $&dc_vt"
-echo "vgs_n_v = $&dc_vg"
-echo "vgs_f_v = $&vgs_f_v"
-echo "vsg_p_v = $&vsg_p_v"
-echo "headroom_v = $&headroom_v"
 ac lin 1 1e3 1e3
 let rsw_ohm = mag(v(rf) - v(xdut.bi_p))
 echo "rsw_ohm = $&rsw_ohm"

@@ -5,13 +5,17 @@
 * and a shunt current source, driven differentially (pm_deg, the row) and in common mode
 * (pm_cm_deg). T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)), runs 1 (voltage) and
 * 2 (current); the margin is 180 deg plus the phase of T where |T| = 1.
-.include dut.inc
+* The core and the trim DAC only: in signoff/pudrx.toml both are listed cells (signoff
+* supplies them and drops these copies); signoff/core.toml lists the core alone, and the
+* trim DAC comes from its include here.
+.include ../circuits/pudrx_core.spice
+.include ../circuits/pudrx_trim.spice
 .include supplies.inc
 .param pinj = 0 ivinj = 0 iiinj = 0
 * the core with its trim DAC and the bench's current probes, LO gates off
 .subckt pudrx_loopdut BI_P BI_N BBI_P BBI_N FBI_P FBI_N PD TRIM0 TRIM1 TRIM2 TRIM3 VDDA VSS
 xcore RF BI_P BI_N BQ_P BQ_N BBI_P BBI_N FBI_P FBI_N
-+ VSS VSS VSS VSS VDDA VDDA VDDA VDDA ICORE IREF VBP VBN VCM VKEEP PD
++ VSS VSS VSS VSS VDDA VDDA VDDA VDDA ICORE IREF VBP VBN VKEEP PD
 + VDDA VDDA_TI VDDA_R VSS pudrx_core
 xtrim ICORE IREF TRIM0 TRIM1 TRIM2 TRIM3 VDDA VSS pudrx_trim
 vprobe_ti VDDA VDDA_TI 0

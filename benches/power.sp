@@ -1,22 +1,25 @@
 * pudrx power bench: active power (row active_power)
 * LO running at f_lo, no RF: p_active_mw = vdd x mean(I(VDDA) + I(VDDLO)) over the last
-* 100 LO cycles after 1 us. Also the VDDA and VDDLO shares and the I and Q TIA currents.
+* 100 LO cycles after 0.25 us of settling. Also the VDDA and VDDLO shares and the I and Q
+* TIA currents.
 .include dut.inc
 .include stimulus.inc
 .include trim_search.inc
 .control
 set num_threads=1
+alterparam rf_on = 0
+* the supply current settles within 0.25 us (settling study in the README)
+alterparam t_settle = 0.25u
+reset
 let p_f = @vflo[dc]
 let p_v = @vvddref[dc]
-let p_a = 1e-6
-let p_b = 1e-6 + 100 / p_f
+let p_a = @vtset[dc]
+let p_b = p_a + 100 / p_f
 let p_m = 1 / (20 * p_f)
 set p_vdd = "$&p_v"
 set p_t1 = "$&p_a"
 set p_t2 = "$&p_b"
 set p_tm = "$&p_m"
-alterparam rf_on = 0
-reset
 save i(vdda) i(vddlo) i(v.xdut.vprobe_ti) i(v.xdut.vprobe_tq)
 tran 10p $p_t2 0 $p_tm
 meas tran p_ia avg i(vdda) from=$p_t1 to=$p_t2

@@ -13,6 +13,8 @@
 * clock period: t_lo when running; held (lo_run = 0), 1 s, so that the idle clocks put no
 * breakpoints into long transients
 .param t_per = {t_lo + (1 - lo_run)}
+* settling before the 100-cycle window of the LO benches (gain, blocker, s11, power)
+.param t_settle = 0.5u
 .param ip_dc = 0 in_dc = 0 qp_dc = 0 qn_dc = 0
 .param rf_dbm = -40 rf_on = 1 rf_ph = 0
 .param blk_dbm = -6 blk_on = 0 f_boff = 21.65e6
@@ -23,7 +25,12 @@
 .param vs_blk = {blk_on * sqrt(400 * pow(10, (blk_dbm - 30) / 10))}
 .param ph_rf = {rf_ph + 90 - 360 * f_lo * (t_lo / 8 + t_buf)}
 vvsrf VSRF 0 {vs_rf}
-* quadrature bench clocks: I_P 0, Q_P 90, I_N 180, Q_N 270 deg
+vtset TSET 0 {t_settle}
+* quadrature bench clocks: I_P 0, Q_P 90, I_N 180, Q_N 270 deg. PULSE sources: each edge
+* is a breakpoint at which ngspice restarts its integration, which keeps the averaged
+* baseband outputs accurate at the default tolerances (smooth tanh-edged clocks with no
+* breakpoints took a third fewer time points but wandered by +-2.5 % over microseconds at
+* the default trtol; design notes).
 vloip LOI_P 0 PULSE({ip_dc*vdd} {vdd*(lo_run+(1-lo_run)*ip_dc)} 0 {t_edge} {t_edge} {t_per/2-t_edge} {t_per})
 vloqp LOQ_P 0 PULSE({qp_dc*vdd} {vdd*(lo_run+(1-lo_run)*qp_dc)} {t_lo/4} {t_edge} {t_edge} {t_per/2-t_edge} {t_per})
 vloin LOI_N 0 PULSE({in_dc*vdd} {vdd*(lo_run+(1-lo_run)*in_dc)} {t_lo/2} {t_edge} {t_edge} {t_per/2-t_edge} {t_per})

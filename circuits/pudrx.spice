@@ -18,10 +18,10 @@
 .subckt pudrx RF LOI_P LOI_N LOQ_P LOQ_N BBI_P BBI_N BBQ_P BBQ_N PD
 + TRIM0 TRIM1 TRIM2 TRIM3 VDDA VDDLO VSS
 xcore RF BI_P BI_N BQ_P BQ_N BBI_P BBI_N BBI_P BBI_N
-+ LO0 LO1 LO2 LO3 LO0B LO1B LO2B LO3B ICORE IREF VBP VBN VCM VKEEP PD
++ LO0 LO1 LO2 LO3 LO0B LO1B LO2B LO3B ICORE IREF VBP VBN VKEEP PD
 + VDDA VDDA_TI VDDA_R VSS pudrx_core
 * Q-path TIA (schematic only): inputs BQ_P (phase 1) and BQ_N (phase 3)
-xtiaq BQ_P BQ_N BBQ_P BBQ_N BBQ_P BBQ_N VBP VBN VCM VKEEP PD VDDA_TQ VSS pudrx_tia
+xtiaq BQ_P BQ_N BBQ_P BBQ_N BBQ_P BBQ_N VBP VBN VKEEP PD VDDA_TQ VSS pudrx_tia
 * LO buffers: AND-gated 25% phases with power-down gating
 xlo LOI_P LOI_N LOQ_P LOQ_N PD LO0 LO1 LO2 LO3 LO0B LO1B LO2B LO3B VDDLO VSS pudrx_lobuf
 * trim DAC: I_core in, I_ref out
@@ -46,7 +46,6 @@ cw_bqp  BQ_P VSS 40f
 cw_bqn  BQ_N VSS 40f
 cw_vbp  VBP  VSS 40f
 cw_vbn  VBN  VSS 40f
-cw_vcm  VCM  VSS 40f
 cw_vkp  VKEEP VSS 40f
 cw_icor ICORE VSS 20f
 cw_iref IREF VSS 20f

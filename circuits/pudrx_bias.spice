@@ -10,12 +10,12 @@
 *               I_ref with its drain at the replica rail VDDT_R; VDD in power-down
 *   VBN    out  NMOS gate line of the TIA follower sinks: gate voltage of one
 *               follower-sink unit (nfet_01v8 w=4 l=4) at I_ref; VSS in power-down
-*   VCM    out  the replica's self-biased common-mode voltage, the TIAs' CMFB target
-*               (signoff, trimmed: 0.68 V tt, 0.84 V ss_cold, 0.66 V ss_hot,
-*               0.52 V ff_hot)
-*   VKEEP  out  weak line within 45 mV of the active V_CM at every corner, valid in
-*               power-down (keeper, under 1 uA)
-*   RF     io   RF node; held at VKEEP through a switch in power-down, open when active
+*   VKEEP  out  weak line near the TIAs' active input common mode (within 50 mV at
+*               the four corners, unit bench bias_op), valid in power-down
+*               (keeper, under 1 uA)
+*   RF     io   RF node; held at VKEEP through a switch in power-down, open when active;
+*               while active, clamped to VSS when it lies more than an lvt threshold
+*               above VKEEP (the clamp's series switch opens in power-down)
 *   PD     in   CMOS, 1 = power-down
 *   VDD    supply (VDDA), 1.62 to 1.98 V
 *   VDDR   supply of the replica TIA half alone (joined to VDDA at the top level),
@@ -24,20 +24,23 @@
 *
 * Units: I_u = I_ref = 18 uA nominal. The replica is one TIA half at 1:10 (one unit
 * of each device), its follower sunk by 5 VBN units and its rail VDDT_R fed by
-* 5 VBP units. The bias lines are loaded by two TIAs: VBN 2 x 102 sink units
-* (about 14 pF), VBP 2 x 104 rail-source units (about 18 pF). Power-down cuts
-* every branch but the keeper.
-* Key numbers (signoff, two pudrx_tia cells as loads): I_core 18.0 uA at tt,
-* drift -1.6/+0.4 % over 1.62..1.98 V and -40..85 C; I(VDDR) 182 uA at tt
-* code 8, 177 to 180 uA at the trimmed code over the corners, drift -2.0/+0.6 %;
-* bias + trim supply 0.43 mA active at tt (0.49 mA ff_hot, code 8), 0.77 uA in
-* power-down (0.99 uA at ff_hot); replica loop 78..84 deg, reference loop
-* 64..75 deg; I(VDDR) within 2 % 0.35..0.47 us after PD falls and 0.17..0.85 us
-* after a 1 us supply ramp (ss_cold the longest: the TIAs' own start from 0 V
-* kicks VBP through the rail sources' C_gd).
+* 5 VBP units; its output (vrep, the TIA input common mode's copy) stays inside.
+* The bias lines are loaded by two TIAs: VBN 2 x 100 sink units (about 14 pF), VBP
+* 2 x 108 rail-source units (about 19 pF). Power-down cuts every branch but the
+* keeper.
+* Key numbers (unit benches of signoff/unit_bias.toml, two pudrx_tia cells as
+* loads, at the trimmed code 8 / 11 / 11 / 4 of tt / ss_cold / ss_hot / ff_hot):
+* I_core 18.02 / 15.85 / 15.94 / 20.74 uA, drift -1.6/+0.35 % over 1.62..1.98 V and
+* -40..85 C; I(VDDR) 182.4 / 178.4 / 179.7 / 177.2 uA, drift -2.0/+0.55 %; bias +
+* trim supply 426 / 401 / 404 / 437 uA active, 0.75 uA at tt, 0.42 uA at ss_hot and
+* 0.95 uA at ff_hot in power-down (bias_pd, with VKEEP held within 20 mV of the active
+* V_CM after 600 us of power-down at ff_hot); replica loop 81 / 84 / 81 / 79 deg (DC loop gain 37 to 46 dB),
+* reference loop 71 / 65 / 74 / 75 deg; start-up 0.37 / 0.81 / 0.55 / 0.16 us,
+* wake 0.37 / 0.52 / 0.50 / 0.40 us (ss_cold the longest: the TIAs' own start from
+* 0 V kicks VBP through the rail sources' C_gd).
 * Multiplied devices carry m = mult = k: ngspice's m alone leaves the kit's
 * mismatch at one unit's sigma.
-.subckt pudrx_bias ICORE IREF VBP VBN VCM VKEEP RF PD VDD VDDR VSS
+.subckt pudrx_bias ICORE IREF VBP VBN VKEEP RF PD VDD VDDR VSS
 
 * ---------------------------------------------------------------- power-down
 * local PD_B for the PMOS power-down switches
@@ -146,10 +149,10 @@ xvk VDD vk VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * The follower's l=0.65 keeps it off the model-bin edge of nfet_03v3_nvt at
 * l=0.6, where ngspice's bin choice moved V_GS by about 80 mV.
 * BEGIN REPLICA
-xpf VDDR VCM pg VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.65 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xpf VDDR vrep pg VSS sky130_fd_pr__nfet_03v3_nvt w=100 l=0.65 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xps pg VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
-xpn VCM pg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xpp VCM pg VDDTR VDDR sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xpn vrep pg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xpp vrep pg VDDTR VDDR sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 xpr VDDTR VBP VDDR VDDR sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=5 mult=5
 * END REPLICA
 
@@ -205,9 +208,9 @@ xlpd VBP pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * the follower's gate), so VKEEP tracks V_CM over process and temperature. The
 * keeper runs at a lower current density than the TIA; the native's longer
 * channel and the six-high lvt stack (each w=0.42 l=0.25, the inverter N's
-* length) win back that shortfall: VKEEP - V_CM is +5, +39, -28, -35 mV at tt,
-* ss_cold, ss_hot, ff_hot (with the replica follower at l=0.65; the keeper's
-* temperature slope is the steeper one). Currents from long NMOS stacks with
+* length) win back that shortfall: VKEEP against the TIAs' active input CM is
+* -0.2 / +19 / -50 / -17 mV at tt / ss_cold / ss_hot / ff_hot (unit bench bias_op;
+* the keeper's temperature slope is the steeper one). Currents from long NMOS stacks with
 * their gates at VDD (about 0.25 uA each, nearly process independent). Always
 * on.
 xkf VDD VKEEP kg VSS sky130_fd_pr__nfet_03v3_nvt w=1.2 l=0.9 ad=0.35 as=0.35 pd=2.98 ps=2.98
@@ -226,6 +229,25 @@ xkr kp VDD VSS pudrx_bias_weak
 * with VDD = 1.62 V (ss_cold); off when active, it only leaks between two nodes
 * at V_CM
 xkrf RF PD VKEEP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* RF over-voltage clamp: conducts from RF to VSS only while RF lies more than |V_T| of
+* an lvt PMOS (0.35 to 0.5 V) above VKEEP, i.e. after RF was driven towards VDD in
+* power-down (review of the first cut: RF precharged to VDD left it there after release
+* with the LO static, and the native switches, which leak about 13 uA each at V_DS = 1.4 V
+* and 85 C on the fast-NMOS corners (their L = 0.5 um model bin), carried that into the TIA
+* inputs for microseconds). Off at the -6 dBm blocker's 0.1 V at RF; n-well on its source
+* (RF), so no body effect raises its threshold. Its drain goes to VSS through xkcs.
+xkcl kcs VKEEP RF RF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Clamp switch, on while active (gate pdb), open in power-down: there RF sits at VKEEP,
+* so the lvt clamp rests at V_SG = 0 and alone drew 0.68 uA from the keeper line at
+* ff_hot (the keeper gives about 0.25 uA); through the open switch, 37 pA (unit bench
+* bias_pd, 20 us into power-down). Standard threshold for that leak. w=10 l=0.15 nf=2
+* (the clamp's fingers), so that it does not limit the clamp: with RF at VDD and VKEEP
+* at 0.55 V it drops 51 / 66 / 118 mV at the clamp's 0.45 / 0.83 / 1.3 mA (ss_hot / tt /
+* ff_hot; about 100 ohm against the clamp's 1.4 to 3.5 kohm), 1 to 2 % off that current.
+* pdb rises within nanoseconds of PD falling: after a power-down with RF at VDD, RF
+* reaches 1.0 V 151 ns after the release, against 150 ns with the clamp's drain on VSS
+* (wake_rfvdd, sf_198_85_l, extracted core).
+xkcs kcs pdb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends pudrx_bias
 
 * Weak current sink, about 0.25 uA at 0.6 V: twelve nfet_01v8 w=0.42 l=16 in

@@ -13,16 +13,16 @@
 *   LO0..LO3, LO0B..LO3B   in   switch gate drives from pudrx_lobuf (phase k: NMOS, PMOS)
 *   ICORE                  io   I_core sunk from the trim DAC's input
 *   IREF                   io   4 x I_ref sourced by the trim DAC (into four VBN units)
-*   VBP VBN VCM VKEEP      out  bias lines to the Q TIA
+*   VBP VBN VKEEP          out  bias lines to the Q TIA
 *   PD                     in   1 = power-down
 *   VDDA VDDA_TI VDDA_R    supply (bias, I TIA, replica); VSS ground
 .subckt pudrx_core RF BI_P BI_N BQ_P BQ_N BBI_P BBI_N FBI_P FBI_N
-+ LO0 LO1 LO2 LO3 LO0B LO1B LO2B LO3B ICORE IREF VBP VBN VCM VKEEP PD
++ LO0 LO1 LO2 LO3 LO0B LO1B LO2B LO3B ICORE IREF VBP VBN VKEEP PD
 + VDDA VDDA_TI VDDA_R VSS
 * 4-phase passive mixer: phase 0 -> BI_P, 1 -> BQ_P, 2 -> BI_N, 3 -> BQ_N
 xmix RF BI_P BQ_P BI_N BQ_N LO0 LO1 LO2 LO3 LO0B LO1B LO2B LO3B VDDA VSS pudrx_mixer
 * I-path TIA: inputs BI_P/BI_N, outputs BBI_P/BBI_N
-xtiai BI_P BI_N BBI_P BBI_N FBI_P FBI_N VBP VBN VCM VKEEP PD VDDA_TI VSS pudrx_tia
+xtiai BI_P BI_N BBI_P BBI_N FBI_P FBI_N VBP VBN VKEEP PD VDDA_TI VSS pudrx_tia
 * reference, start-up, replica loop, keeper, power-down
-xbias ICORE IREF VBP VBN VCM VKEEP RF PD VDDA VDDA_R VSS pudrx_bias
+xbias ICORE IREF VBP VBN VKEEP RF PD VDDA VDDA_R VSS pudrx_bias
 .ends pudrx_core

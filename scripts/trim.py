@@ -3,7 +3,8 @@
 
 For the corner and mismatch sample that signoff sets up ($SIGNOFF_HEADER holds its models,
 temperature, supply and seed; $SIGNOFF_NETLIST the listed cells), this script writes one
-ngspice deck: the receiver with the common stimulus, the trim search (benches/trim_search.inc:
+ngspice deck: the receiver (the listed cells from $SIGNOFF_NETLIST, the drawn core among
+them as signoff supplies it, extracted or schematic; the top from circuits/pudrx.spice) with the common stimulus, the trim search (benches/trim_search.inc:
 the code is chosen at 27 C and 1.8 V from the replica current), then, back at the corner's
 own supply and temperature, a transient with the LO static and PD low, from which the mean
 supply currents of the I TIA and the Q TIA are read over the last microsecond. It prints
@@ -11,7 +12,7 @@ supply currents of the I TIA and the Q TIA are read over the last microsecond. I
     trim_code     the code the search chose
     iq_i_ma       I TIA quiescent current (both halves, VDDA_TI)
     iq_q_ma       Q TIA quiescent current (VDDA_TQ)
-    iq_error_pct  worst over I and Q of |I - I_nom| / I_nom, I_nom = 3.708 mA (206 units)
+    iq_error_pct  worst over I and Q of |I - I_nom| / I_nom, I_nom = 3.744 mA (208 units)
 
 With --code N, or --fixed-from-env and PUDRX_TRIM_CODE=N (make trim), there is no search: the code is N, and the I and Q TIA currents
 are printed at 1.62, 1.8 and 1.98 V at the corner's temperature (review F2).
@@ -25,7 +26,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-I_NOM = 206 * 18e-6     # TIA pair quiescent current: 206 units of I_ref = 18 uA (README, design)
+I_NOM = 208 * 18e-6     # TIA pair quiescent current: 208 units of I_ref = 18 uA (circuits/pudrx_tia.spice)
 SUPPLIES = (1.62, 1.8, 1.98)
 
 
@@ -43,7 +44,6 @@ def deck(body):
         "* pudrx trim bench (scripts/trim.py)",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/circuits/pudrx_core.spice",
         f".include {ROOT}/circuits/pudrx.spice",
         f".include {ROOT}/benches/stimulus.inc",
         body,

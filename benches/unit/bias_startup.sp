@@ -8,7 +8,10 @@ pudrx_bias + pudrx_trim: start-up from a supply ramp, and wake from power-down
 *   the end of the ramp (0 if already inside when the ramp ends).
 * t_wake_us: last exit of I(VDDR) from +-2 % of its value at 34..35 us, after
 *   PD falls.
+* Also printed: code (the chosen trim code), temp_c, i_vddr_ua and
+* i_vddr_err_pct (I(VDDR) at 7..8 us, against 180 uA), i_wake_ua.
 * Loads: two pudrx_tia cells, as in bias_op.
+* Run: signoff sim signoff/unit_bias.toml bias_startup --corner ss_cold
 .include ../../circuits/pudrx_bias.spice
 .include ../../circuits/pudrx_trim.spice
 .include ../../circuits/pudrx_tia.spice
@@ -20,15 +23,15 @@ Vt0 t0 0 0
 Vt1 t1 0 0
 Vt2 t2 0 0
 Vt3 t3 0 0
-xb icore iref vbp vbn vcm vkeep rf pd vdda vddr 0 pudrx_bias
+xb icore iref vbp vbn vkeep rf pd vdda vddr 0 pudrx_bias
 xt icore iref t0 t1 t2 t3 vdda 0 pudrx_trim
 Crf rf 0 100p
 * two TIAs (the real cells) on their own supply VDDL, not counted in the bias
-* figures: the real gate loads on VBN (2 x 102 units), VBP (2 x 104 units), VCM
-* and VKEEP. Feedback pins joined to the outputs; each input sees 240 ohm and
+* figures: the real gate loads on VBN (2 x 100 units), VBP (2 x 108 units) and
+* VKEEP. Feedback pins joined to the outputs; each input sees 240 ohm and
 * 100 pF to VSS (no DC path); 1 pF on each output.
-xtia1 ip1 in1 op1 on1 op1 on1 vbp vbn vcm vkeep pd vddl 0 pudrx_tia
-xtia2 ip2 in2 op2 on2 op2 on2 vbp vbn vcm vkeep pd vddl 0 pudrx_tia
+xtia1 ip1 in1 op1 on1 op1 on1 vbp vbn vkeep pd vddl 0 pudrx_tia
+xtia2 ip2 in2 op2 on2 op2 on2 vbp vbn vkeep pd vddl 0 pudrx_tia
 Rip1 ip1 cip1 240
 Cip1 cip1 0 100p
 Rin1 in1 cin1 240
@@ -89,12 +92,13 @@ option temp=$tcorner
 save vddr#branch
 tran 2n 35u
 let ir = -i(vddr)
-meas tran i_start avg ir from=7u to=8u
-meas tran i_wake avg ir from=34u to=35u
+* each measure runs once, and signoff voids a run in which one fails
+meas tran i_start avg ir from=7u to=8u > /dev/null
+meas tran i_wake avg ir from=34u to=35u > /dev/null
 let es = abs(ir - i_start)/i_start
 let ew = abs(ir - i_wake)/i_wake
-meas tran t_es when es=0.02 cross=last from=0 to=8u
-meas tran t_ew when ew=0.02 cross=last from=28u to=35u
+meas tran t_es when es=0.02 cross=last from=0 to=8u > /dev/null
+meas tran t_ew when ew=0.02 cross=last from=28u to=35u > /dev/null
 let t_start_us = (t_es - 1e-6)*1e6
 if t_start_us < 0
   let t_start_us = 0

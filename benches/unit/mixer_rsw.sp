@@ -3,8 +3,11 @@ pudrx_mixer unit bench: on- and off-resistance of one switch against V_CM
 * nodes sit at V_CM; 100 uA DC into BI_P gives R_sw = (V(BI_P) - V(RF)) / 100 uA
 * through the one closed switch. BQ_P is held 10 mV above RF: its current
 * through the open switch of phase 1 gives R_off.
-* Prints R_sw and R_off at V_CM = 0.4, 0.6, 0.8 V and at the corner's own V_CM
-* (the TIA DC stack: tt 0.58, ss_cold 0.77, ss_hot 0.57, ff_hot 0.40 V).
+* Prints R_sw and R_off at V_CM = 0.4, 0.6, 0.8 and 0.9 V, and at the corner's
+* own V_CM: the TIA's input common mode, where the switches hold RF and the
+* baseband nodes (vtia_in of signoff sim signoff/unit_bias.toml bias_op
+* --corner C --at code=N at the trimmed code: tt 0.68, ss_cold 0.85, ss_hot
+* 0.67, ff_hot 0.53 V).
 * Run: signoff sim signoff/unit_lomix.toml mixer_rsw --corner tt
 
 .include ../../circuits/pudrx_mixer.spice
@@ -64,19 +67,27 @@ let roffk = 10m/(-i(vbqp))/1k
 echo "rsw_vcm080_ohm = $&ron"
 echo "roff_vcm080_kohm = $&roffk"
 
+alterparam vcm=0.9
+reset
+op
+let ron = (v(bi_p)-v(rf))/100u
+let roffk = 10m/(-i(vbqp))/1k
+echo "rsw_vcm090_ohm = $&ron"
+echo "roff_vcm090_kohm = $&roffk"
+
 * the corner's own V_CM, told by supply and temperature
 let tc = v(tsim)
 let vs = v(vnw)
-let vc = 0.58
+let vc = 0.68
 if vs < 1.7
   if tc < 0
-    let vc = 0.77
+    let vc = 0.85
   else
-    let vc = 0.57
+    let vc = 0.67
   end
 end
 if vs > 1.9
-  let vc = 0.40
+  let vc = 0.53
 end
 set vcc = $&vc
 alterparam vcm=$vcc

@@ -17,7 +17,7 @@ Bt0 t0 0 v={vdd*(floor(v(code)+0.5) - 2*floor((floor(v(code)+0.5))/2))}
 Bt1 t1 0 v={vdd*(floor((floor(v(code)+0.5))/2) - 2*floor((floor(v(code)+0.5))/4))}
 Bt2 t2 0 v={vdd*(floor((floor(v(code)+0.5))/4) - 2*floor((floor(v(code)+0.5))/8))}
 Bt3 t3 0 v={vdd*floor((floor(v(code)+0.5))/8)}
-xb icore iref vbp vbn vcm vkeep rf pd vdda vddr 0 pudrx_bias
+xb icore iref vbp vbn vkeep rf pd vdda vddr 0 pudrx_bias
 Vic iin icore 0
 Vir iout iref 0
 xt iin iout t0 t1 t2 t3 vdda 0 pudrx_trim

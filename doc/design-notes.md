@@ -29,6 +29,118 @@ benches live in `benches/unit/` with their configurations `signoff/unit_*.toml`.
   closed-loop bandwidth falls to 1.57 MHz at tt and 1.30 MHz at ss_cold, below the plan's
   1.5 MHz budget at the slow corners (no row of the specification bounds it).
 
+## Crossed corners, run time and the second cut
+
+- **Blocker compression at fs, 1.62 V, 85 C with high resistors (a crossed corner).** The
+  review's run gave a 3.10 dB gain drop there (limit 1 dB). Cause: the output common mode
+  was tied to the input common mode (no DC flowed in R_F), which the native follower sets
+  at V_G + V_GS(F); the inverters' output range is centred near VDDT/2 instead. In this
+  kit's fs corner the lvt PMOS threshold is 155 mV lower, so VDDT sat only 0.26 V above
+  V_CM and the output could rise 69 mV before its slope fell to 90 % (`dcstack` bench).
+  Fix: the CMFB's target is VDDT/2, from a divider on each TIA's own rail, and a DC
+  current through R_F puts the outputs there (output CM 0.58 V against an input CM of
+  0.72 V at that crossing). Gain drop there 0.80 dB; swing room at least 279 mV above and
+  below the output CM at all 41 crossings of the sweep (was 69 mV); the VCM line from the
+  replica is gone from the TIA, the bias and the core's ports.
+- **The level-shifted CMFB pair starved once its target fell to VDDT/2.** With the native
+  shifters in front, the pair's tail sat 62 mV above the TIA input it injects into
+  (fs, 1.62 V, 85 C): the pair was in triode and moved the output CM by only 0.1 V of the
+  0.23 V needed. Fix: no shifters (the target and the sensed CM are now low enough for the
+  lvt pair directly), tail 8 units (144 uA, a correction of up to 72 uA an input): CMFB
+  loop gain 6.8 to 10.6 dB, phase margin 79 to 90 deg (unit bench tia_loop), and NF
+  +0.3 dB at ss_hot (6.21 dB).
+- **Wake with RF precharged to VDD took 3.7 us at sf, 1.98 V, 85 C (a crossed corner).**
+  With the LO static every switch is off, and the native NMOS in its L = 0.5 um model bin
+  leaks about 13 uA at V_GS = -0.48 V and V_DS = 1.4 V on the fast-NMOS corners at 85 C
+  (the L >= 0.6 um bin leaks 2500 times less, but has 1.75 times the on-resistance, and so
+  would need 2.2 times the gate area and LO power). RF stayed near VDD for microseconds and
+  the leakage into the four TIA inputs moved the output CM. Fix: an lvt PMOS clamp from RF
+  to VSS gated by VKEEP (in the bias block's keeper section), which conducts only while RF
+  lies a threshold above the keeper level: 0.45 to 0.73 us at all 41 crossings.
+- **The VDDT/2 divider drained the keeper in power-down** (unit benches bias_pd, tia_pd).
+  With the inverter gates clamped to VSS the inverter PMOS devices join VDDT to the
+  outputs, which the hold switches tie to VKEEP; the 200 kohm divider then drew about
+  3 uA a TIA from a keeper that supplies 0.25 uA, and after a long power-down VKEEP, RF
+  and the TIA nodes sat 0.34 to 0.45 V below the active common mode (F7 asks 0.1 V).
+  Fix: a PMOS switch (gate PD) at the divider's top: 4 x 10 um at l = 0.15, since at
+  w = 4 um its body effect (n-well on VDD, V_SG = VDDT down to 0.96 V) shifted VCMT by
+  1.75 %; at 40 um 0.18 %. VKEEP then held within 2 mV at tt and 37 mV at ss_hot, but
+  not at ff_hot (-412 mV): two leaks of lvt devices at V_SG = 0 remained, each larger
+  than the keeper's current: the CMFB pair (VCMT fell to VSS, M1P and M1N turned on and
+  joined the held inputs to the tail node, whose M2 and mirror leaked 0.45 uA a TIA) and
+  the new RF clamp (0.72 uA at ff, 85 C). Fix: the divider opened at its bottom too (an
+  NMOS on VBN) with VCMT pulled up in power-down (an NMOS on PD), and the RF clamp in
+  series with an NMOS on the bias block's PD_B, so that it acts only while active:
+  w = 10 um, about 100 ohm against the clamp's 1.4 to 3.5 kohm; the bottom switch of the
+  divider w = 10 um on VBN (0.15 V over threshold at ss_cold), the pull-up minimum size.
+  VKEEP then stays within 20 mV of the active V_CM after 600 us of power-down at ff_hot
+  (bias_pd), the TIAs draw 17 nA from it (tia_pd, 200 us), and the precharged wake at
+  sf, 1.98 V, 85 C is 0.50 us.
+- **The noise bench's switch share of R_th was a fixed 40 ohm.** It now measures R_sw at
+  the corner first (phase 0 held on) and uses 4 R_sw: 47.7 ohm at ss_hot, NF 6.32 dB there.
+- **LO benches too slow for CI.** One gain transient of 1.23 us took 8 minutes at tt on an
+  idle machine (16 minutes for the bench). The settling before the 100-cycle window was
+  cut from 1 us to 0.5 us, which the settling study shows is enough (README).
+- **Smooth bench clocks gave wrong averages.** Tanh-edged clocks with no breakpoints took a
+  third fewer time points, but at ngspice's default trtol the averaged differential output
+  wandered by +-2.5 % (+-0.2 dB) over microseconds, and the blocker's gain drop at ff_hot
+  came out 0.81 or 1.29 dB depending on the settling time; trtol = 14 moved the gain by
+  0.6 dB. Cause: with no breakpoints the step control lets the LO edges through with too
+  few points, and the charge error of each edge accumulates on the baseband nodes. The
+  same run with trtol = 1 or reltol = 1e-4 settled smoothly (to 0.03 dB of each other).
+  Fix: back to PULSE clocks, whose breakpoints restart the integration at every edge: the
+  averages settle smoothly at the default tolerances, in about the time of the smooth
+  clocks (121,000 against 72,000 time points for 2 us, 11.6 against 10.4 minutes).
+- **The raw extraction was too slow to simulate.** Magic writes every finger as a device:
+  the core's extraction holds 1,735 devices against about 130 in its schematic, and a gain
+  transient took 15 times the schematic's time. Fix: the receiver's configurations simulate
+  Magic's extraction with each transistor's parallel fingers merged into one device
+  (m = mult = the finger count) and every wiring capacitor kept (scripts/pex_merge.py,
+  `extracted` key; signoff checks that it matches the schematic and holds Magic's
+  capacitance): 133 transistors, 1.5 times the schematic's time. The core's own
+  configuration signs off on Magic's netlist as it is.
+- **A planted F6 fault that removes the inverter-gate clamps and holds is not caught.** With
+  the clamps and holds gone, the power-down current at ff_hot stays at 0.89 uA: the shared
+  rail source is off (VBP at VDD) and the sinks are off (VBN at VSS), so nothing can flow
+  through the inverters. The device that matters is each follower's drain switch: with it
+  shorted the follower conducts from VDD into the gate clamp, 840 uA. The planted fault is
+  that one (tests/cases/faults/f6_tia_pd_switch.patch).
+
+## Layout (layout/*.tcl)
+
+- **Mixer: LVS shorts at the first build** (BQ_P with LO1B, BQ_N with LO3B, RF with VNW):
+  the baseband and n-well risers all ran up the mixer's left edge, across the LO and RF
+  stacks. Fix: BQ_P and BQ_N leave straight up and down from the middle of their plates;
+  the left n-well link climbs to metal4 where RF leaves on metal3.
+- **Mixer DRC:** a gate-bar via's metal1 0.115 um from the first source strip (m1.2), the
+  gate riser's metal2 0.155 um from the wide source plate (m2.3b, 0.28 um next to metal2
+  over 3 um wide) and via3 landing pads under the metal3 minimum area. Fix: the via moved
+  0.6 um left and 0.4 um up; the landing pads 0.5 um square.
+- **Core: the metal5 rails did not connect** (LVS: the mixer's n-wells and the keeper's RF
+  line open). A via4 drawn 0.8 um square is smaller than Magic's via4 (0.8 um cut and its
+  0.19 um enclosures): Magic wrote no cut. Fix: via4 drawn 1.2 um square. The two metal5
+  lines also stood 1.2 um apart (m5.2: 1.6 um).
+- **Core: the bias lines' crossings.** With the bias block's pins level with the TIA's, a
+  metal3 run into one bias pin touched another net's via stack in the 20 um gap. Fix: the
+  bias block sits 12 um higher, so every pin it takes lies above all the TIA's.
+- **TIA** (first cut of layout/pudrx_tia.tcl): the follower's second row of drains left
+  open (its strip extension started at the array edge); the CMFB pair's n-well apart from
+  its tail node (well tie on the wrong side); a resistor line sharing the mirror row's tap
+  ring (partial subcell overlap, p+ tap spacing); clamp tap rings abutting at different
+  heights; the INN trunk within 1.34 um of C_F (MIM to metal3); wide-metal2 spacing where
+  the PMOS gate strips met the follower's source strips; isolated dummy gate pads under
+  the metal1 minimum area. Each was moved or tied as its rule asked.
+- **Bias** (first cut of layout/pudrx_bias.tcl): the keeper follower wired with gate and
+  source exchanged; a ring-to-rail via stack on the line of the vk net (shorted to VSS);
+  diffusion more than 15 um from a tap in the large rings (latch-up rules LU.2, LU.3); and
+  the wake at ss_cold 0.63 us on the extraction against 0.52 us on the schematic, because
+  the start-up comparator's nodes (a few hundred nA) ran 100 um metal3 lines: the start-up
+  PMOS moved next to the channel (0.58 us).
+- **C_F extracts 4.6 % high.** Magic counts metal4 over metal3 inside each MIM unit (79 fF
+  a 30 x 30 um unit, 1.34 pF a half) although the top plate, on the same net as the metal4,
+  lies between them. The receiver is simulated with it (the extraction is signoff's); the
+  closed-loop bandwidth it costs is about 4 %.
+
 ## TIA (pudrx_tia)
 
 - **NMOS CMFB pair starved.** An lvt NMOS pair with its drains on the TIA inputs left its
