@@ -11,9 +11,10 @@
 *            half then conducts 1 mS (1 kohm against its 8 ohm on resistance, under 1 % of
 *            its on conductance). A slow loop (transconductor into the gate's 0.1 pF, DC
 *            gain 1000) holds the copy's drain 2 mV above its source by moving its gate;
-*            it settles in the operating point and holds through the short transient. The native device has a negative threshold at these source
-*            voltages, so a diode-connected copy would sit in triode at V_GS near 0 and
-*            give V_CM, above the real onset (0.1 to 0.3 V above it at tt and ff_hot).
+*            it settles in the operating point and holds through the short transient.
+*            The native device's threshold is negative at these source voltages, so a
+*            diode-connected copy would sit in triode at V_GS near 0 and give V_CM, above
+*            the real onset (0.13 V above it at tt, 0.27 V at ff_hot).
 *   lvl_p_v  the same for one finger of the lvt PMOS half (pfet_01v8_lvt, 5 um x 0.35 um,
 *            n-well on VDDA), drain 2 mV below its source: V_CM minus its V_SG at
 *            4.17 uS/um (the 50 um half then conducts 0.21 mS). Where the PMOS half cannot
@@ -33,8 +34,9 @@
 *   edge_max_ps  worst 10-90 % edge at the eight switch gates
 *   align_max_ps worst misalignment of LOk and LOkB at VDD/2 (LOk rising vs LOkB falling,
 *                LOk falling vs LOkB rising)
-*   t_buf_ps     centre of phase 0 at the switch gates, minus T/8, after I_P's mid-edge: the
-*                buffers' delay that the stimulus' parameter t_buf estimates
+*   t_buf_ps     centre of phase 0 at the switch gates, minus T/8, after the start of the
+*                period (t = n T): the buffers' delay that the stimulus' parameter t_buf
+*                estimates
 * A measure that finds no crossing is reported and leaves lo_gap_ps unprinted (the row
 * then fails): each is preset to -1 and checked, so no old value can stand.
 * Run: signoff sim signoff/pudrx.toml logap --corner tt

@@ -2,13 +2,14 @@
 * supplies.inc: bench clocks at f_lo with 60 ps 10-90% edges; a 50 ohm source with the
 * application's 100 pF DC block and 0.5 pF of pad and ESD at the RF pin; the receiver;
 * 1 pF on each output. The RF tone sits at f_lo, its phase rf_ph counted from the centre
-* of the phase-0 window at the switch gates (t_buf is the LO buffers' delay, estimated),
+* of the phase-0 window at the switch gates (t_buf is the LO buffers' delay, 323 ps at tt
+* from the logap bench),
 * rf_dbm available; the blocker at f_lo + f_boff. lo_run = 0 holds the clocks at their
 * *_dc levels.
 .include supplies.inc
 .param t_lo = {1/f_lo}
 .param t_edge = 75p
-.param t_buf = 150p
+.param t_buf = 320p
 .param lo_run = 1
 * clock period: t_lo when running; held (lo_run = 0), 1 s, so that the idle clocks put no
 * breakpoints into long transients

@@ -4,8 +4,10 @@
 Each of the processes tt, ss, ff, fs and sf at 1.62 V and 1.98 V, at -40 C and 85 C,
 with resistors and capacitors high and low: 40 corners, named PROCESS_VDD_TEMP_RC
 (fs_162_85_h: fs, 1.62 V, 85 C, res and cap high), and the typical corner tt_180_27_n. The sweep is run once, outside CI,
-one bench at a time (python3 scripts/crossings.py --run BENCH); the crossings that decide
-something are kept as corners of signoff/crossings.toml, which CI runs.
+one bench at a time (python3 scripts/crossings.py --run BENCH), on the drawn core's
+extraction (make pex-netlist first); --table prints the README's table from the last
+sweep. The crossings that decide something are kept as corners of signoff/crossings.toml,
+which CI runs.
 """
 import argparse
 import subprocess
@@ -69,11 +71,56 @@ def config():
     return "\n".join(lines)
 
 
+COLUMNS = [  # (bench, figure, heading, format)
+    ("dcstack", "trim_code", "code", "{:.0f}"),
+    ("dcstack", "vcm_in_v", "V_CM in (V)", "{:.3f}"),
+    ("dcstack", "vcm_out_v", "V_CM out (V)", "{:.3f}"),
+    ("dcstack", "headroom_v", "VDDA - VDDT (V)", "{:.3f}"),
+    ("dcstack", "rsw_ohm", "R_sw (ohm)", "{:.1f}"),
+    ("dcstack", "a_half", "A", "{:.1f}"),
+    ("dcstack", "zin_ohm", "Z_in (ohm)", "{:.0f}"),
+    ("dcstack", "swing_up_mv", "room up (mV)", "{:.0f}"),
+    ("dcstack", "swing_dn_mv", "room down (mV)", "{:.0f}"),
+    ("logap", "lo_gap_ps", "LO gap (ps)", "{:.1f}"),
+    ("startup", "t_start_us", "start-up (us)", "{:.2f}"),
+    ("wake", "t_wake_us", "wake (us)", "{:.2f}"),
+    ("wake_rf0", "t_wake_rf0_us", "wake, RF 0 V (us)", "{:.2f}"),
+    ("wake_rfvdd", "t_wake_rfvdd_us", "wake, RF VDD (us)", "{:.2f}"),
+    ("loop", "pm_deg", "loop margin (deg)", "{:.0f}"),
+]
+
+
+def table():
+    """The README's crossed-corner table from the sweep's run folders."""
+    import re
+    values = {}
+    for bench in sorted({c[0] for c in COLUMNS}):
+        for log in (ROOT / "build" / "signoff" / f"sweep.{bench}" / "spec" / bench).glob("*/run.log"):
+            for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log.read_text(errors="replace"), re.M):
+                try:
+                    values[log.parent.name, bench, name] = float(value)
+                except ValueError:
+                    pass
+    head = ["crossing"] + [c[2] for c in COLUMNS]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for cname, *_ in corners():
+        cells = [cname]
+        for bench, figure, _, fmt in COLUMNS:
+            v = values.get((cname, bench, figure))
+            cells.append(fmt.format(v) if v is not None else "not run")
+        lines.append("| " + " | ".join(cells) + " |")
+    print("\n".join(lines))
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--run", metavar="BENCH", help="run one bench at every crossing")
+    ap.add_argument("--table", action="store_true", help="print the table of the last sweep's figures")
     ap.add_argument("-j", type=int, default=3, help="parallel runs (one ngspice thread each)")
     args = ap.parse_args()
+    if args.table:
+        table()
+        return
     path = ROOT / "signoff" / "sweep.toml"
     path.write_text(config() + "\n")
     if not args.run:

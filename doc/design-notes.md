@@ -141,6 +141,30 @@ benches live in `benches/unit/` with their configurations `signoff/unit_*.toml`.
   lies between them. The receiver is simulated with it (the extraction is signoff's); the
   closed-loop bandwidth it costs is about 4 %.
 
+## LO buffers, second cut (pudrx_lobuf, logap bench)
+
+- **LO phases overlapped where the switches conduct (a crossed corner).** The first cut
+  made the gap from rise-minus-fall delay skews sized at VDD/2 over the four corners, but
+  the native switch starts to conduct far below VDD/2 at hot and fast corners (0.19 V at
+  sf, 1.98 V, 85 C and 0.25 V at ff_hot, against V_CM of 0.48 and 0.52 V: its threshold
+  is negative there): -10.9 ps at ff_hot, -18.6 ps at sf, 1.98 V, 85 C (logap bench, at
+  the level where one switch half conducts 1 mS). The unit bench had hidden it (V_CM from
+  a table, no wire loads). Fix: an interlock: phase k+1's final PMOS gate is NAND(x, s),
+  s from phase k's own sense inverter on LOk, with a split-gate final stage that breaks
+  before it makes; the gap no longer depends on the P/N ratio. lo_gap at least 41 ps at
+  the four corners, the 40 crossings and 20 samples at ff_hot; the price: about 100 ps
+  at VDD/2 at tt (architecture: 20 to 40 ps), 0.22 dB of conversion gain at tt, VDDLO
+  8.6 mW at tt (the 8 mW line was already passed, 8.25 mW, by the old buffers on the
+  extracted core), LOk to LOkB alignment 11 to 28 ps (LOkB late; the PMOS half's part is
+  in the gap figure), 1.2 uA of buffer leakage in power-down at ff_hot.
+- **A diode-connected native copy reads V_CM, not the conduction onset** (its threshold is
+  negative, so it sits in triode). Fix: the logap bench holds a copy finger at V_DS = 2 mV
+  with a slow transconductor loop and reads the gate voltage at 4.17 uS/um; its first
+  high-gain version oscillated with the copy's gate-drain capacitance (levels of -1.16 V):
+  a slow integrator.
+- **ngspice variables set before a `tran` were lost after it** (they live in another
+  plot): 71 measures of the first logap failed. Fix: computed after the transient.
+
 ## TIA (pudrx_tia)
 
 - **NMOS CMFB pair starved.** An lvt NMOS pair with its drains on the TIA inputs left its
