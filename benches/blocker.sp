@@ -1,13 +1,24 @@
 * pudrx blocker bench: gain drop with a -6 dBm blocker at f_lo + 21.65 MHz
 * (row blocker_gain_drop). The conversion gain is measured as in the gain bench (tone at
-* f_lo, -40 dBm, runs at 0 and 180 deg, outputs averaged over the last 100 LO cycles after
-* 1 us), once without and once with the blocker; 100 LO cycles are 5 blocker beat periods,
-* so the average holds no blocker term. gain_drop_db = CG without - CG with.
+* f_lo, -40 dBm, runs at 0 and 180 deg, outputs averaged over 100 LO cycles), once without
+* and once with the blocker; 100 LO cycles are 5 blocker beat periods, so the average holds
+* no blocker term. gain_drop_db = CG without - CG with. The window starts after 0.25 us:
+* both gains settle alike, so their difference needs less settling than the gain itself
+* (at ff_hot the drop read 0.614 / 0.592 / 0.549 dB after 0.5 / 0.25 / 0.125 us; README:
+* Simulation cost).
 .include dut.inc
 .include stimulus.inc
 .include trim_search.inc
+* Time-step control of the LO benches: ngspice's charge tolerance at 1e-13 C (default
+* 1e-14) and the KLU solver. On the extracted core this takes 41 % fewer Newton
+* iterations than the defaults and moves the gain by -0.006 dB and S11 by +0.05 dB at tt,
+* the gain by +0.033 dB and the blocker's gain drop by +0.012 dB at ff_hot; at 3e-13 C
+* the gain moved +0.14 dB and S11 2 dB (README: Simulation cost).
+.options klu chgtol=1e-13
 .control
 set num_threads=1
+alterparam t_settle = 0.25u
+reset
 let b_f = @vflo[dc]
 let b_v = @vvsrf[dc]
 let b_a = @vtset[dc]

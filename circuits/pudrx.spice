@@ -1,6 +1,7 @@
 * pudrx: 433 MHz mixer-first receiver front end, top level (architecture: Block diagram).
 * The drawn core (mixer, I TIA, bias), the Q TIA, the LO buffers and the trim DAC, with
-* estimated wire capacitances on the core's ports until the core is drawn and extracted.
+* estimated capacitance on the lines between the core and the undrawn blocks; the wiring
+* inside the core comes from its extraction.
 * The I TIA's, the Q TIA's and the replica's supplies are joined to VDDA here through
 * 0 V current probes (vprobe_ti, vprobe_tq, vprobe_r): the benches read the TIA and
 * replica currents there. They are bench probes, not part of the design.
@@ -30,10 +31,10 @@ xtrim ICORE IREF TRIM0 TRIM1 TRIM2 TRIM3 VDDA VSS pudrx_trim
 vprobe_ti VDDA VDDA_TI 0
 vprobe_tq VDDA VDDA_TQ 0
 vprobe_r  VDDA VDDA_R 0
-* Estimated wire capacitance on the core's ports (about 0.1 fF/um of metal 2 to 4 plus
-* fringe): LO lines about 300 um from the buffers to the switches; baseband and bias
-* lines about 400 um to the Q TIA; trim lines about 200 um. Removed once the core is
-* extracted.
+* Estimated capacitance of the lines outside the drawn core (about 0.1 fF/um of metal 2
+* to 4 plus fringe): LO lines about 300 um from the buffers to the switches; baseband and
+* bias lines about 400 um to the Q TIA; trim lines about 200 um; the RF line to the pad.
+* They stay until the LO buffers, the Q TIA and the trim DAC are drawn.
 cw_lo0  LO0  VSS 30f
 cw_lo1  LO1  VSS 30f
 cw_lo2  LO2  VSS 30f

@@ -81,6 +81,22 @@ benches live in `benches/unit/` with their configurations `signoff/unit_*.toml`.
 - **LO benches too slow for CI.** One gain transient of 1.23 us took 8 minutes at tt on an
   idle machine (16 minutes for the bench). The settling before the 100-cycle window was
   cut from 1 us to 0.5 us, which the settling study shows is enough (README).
+- **CI timed out on the blocker bench with the extracted core.** The CI run of 157f87b on
+  a 2-core machine ended SIGNOFF FAIL after 86 minutes: the blocker bench (four
+  transients of 0.73 us) passed ngspice's 30-minute limit at three of its four corners.
+  Cause: at ngspice's default step control each transient of the receiver took about
+  250,000 Newton iterations (49,000 accepted time points, 15 ps apart: the LO buffers'
+  edges set the step), 3.2 to 3.6 minutes on this 8-core machine when idle, and the
+  blocker, s11 and gain benches together needed about 200 core-minutes here. Fix: the LO
+  benches set the charge tolerance to 1e-13 C with the KLU solver (41 % fewer
+  iterations; gain -0.006 dB and S11 +0.05 dB at tt, gain +0.033 dB and gain drop
+  +0.012 dB at ff_hot against the defaults), and the blocker bench starts its window
+  after 0.25 us (the drop read 0.614 / 0.592 / 0.549 dB after 0.5 / 0.25 / 0.125 us at
+  ff_hot). Rejected: chgtol 1e-12 (gain -0.21 dB and drop +0.07 dB at ff_hot, S11
+  -0.8 dB at tt), 3e-13 (gain +0.14 dB, S11 -2.2 dB at tt), device bypass (33 % less
+  load time, differential output -2.3 %), Gear integration (40 % more iterations), a
+  longer maximum step (the step is never at its 115 ps limit). The power bench keeps the
+  defaults (at 1e-13 C its VDDLO current read 1.9 % high).
 - **Smooth bench clocks gave wrong averages.** Tanh-edged clocks with no breakpoints took a
   third fewer time points, but at ngspice's default trtol the averaged differential output
   wandered by +-2.5 % (+-0.2 dB) over microseconds, and the blocker's gain drop at ff_hot
