@@ -4,17 +4,15 @@
 * and once with the blocker; 100 LO cycles are 5 blocker beat periods, so the average holds
 * no blocker term. gain_drop_db = CG without - CG with. The window starts after 0.25 us:
 * both gains settle alike, so their difference needs less settling than the gain itself
-* (at ff_hot the drop read 0.614 / 0.592 / 0.549 dB after 0.5 / 0.25 / 0.125 us; README:
+* (the drop after 0.5 / 0.25 us: 0.236 / 0.227 dB at tt, 0.602 / 0.562 dB at ff_hot, the
+* corner nearest the limit: 0.04 dB low there against 0.4 dB of margin; README:
 * Simulation cost).
 .include dut.inc
 .include stimulus.inc
 .include trim_search.inc
-* Time-step control of the LO benches: ngspice's charge tolerance at 1e-13 C (default
-* 1e-14) and the KLU solver. On the extracted core this takes 41 % fewer Newton
-* iterations than the defaults and moves the gain by -0.006 dB and S11 by +0.05 dB at tt,
-* the gain by +0.033 dB and the blocker's gain drop by +0.012 dB at ff_hot; at 3e-13 C
-* the gain moved +0.14 dB and S11 2 dB (README: Simulation cost).
-.options klu chgtol=1e-13
+* ngspice's default step control: a charge tolerance of 1e-13 C took 41 % fewer
+* iterations but moved the blocker's gain drop at ss_hot from 0.21 to 0.65 dB and S11 at
+* tt by 1.6 dB (design notes).
 .control
 set num_threads=1
 alterparam t_settle = 0.25u

@@ -8,12 +8,9 @@
 .include dut.inc
 .include stimulus.inc
 .include trim_search.inc
-* Time-step control of the LO benches: ngspice's charge tolerance at 1e-13 C (default
-* 1e-14) and the KLU solver. On the extracted core this takes 41 % fewer Newton
-* iterations than the defaults and moves the gain by -0.006 dB and S11 by +0.05 dB at tt,
-* the gain by +0.033 dB and the blocker's gain drop by +0.012 dB at ff_hot; at 3e-13 C
-* the gain moved +0.14 dB and S11 2 dB (README: Simulation cost).
-.options klu chgtol=1e-13
+* ngspice's default step control: a charge tolerance of 1e-13 C took 41 % fewer
+* iterations but moved the blocker's gain drop at ss_hot from 0.21 to 0.65 dB and S11 at
+* tt by 1.6 dB (design notes).
 .control
 set num_threads=1
 let g_f = @vflo[dc]

@@ -82,21 +82,27 @@ benches live in `benches/unit/` with their configurations `signoff/unit_*.toml`.
   idle machine (16 minutes for the bench). The settling before the 100-cycle window was
   cut from 1 us to 0.5 us, which the settling study shows is enough (README).
 - **CI timed out on the blocker bench with the extracted core.** The CI run of 157f87b on
-  a 2-core machine ended SIGNOFF FAIL after 86 minutes: the blocker bench (four
+  the next machine ended SIGNOFF FAIL after 86 minutes: the blocker bench (four
   transients of 0.73 us) passed ngspice's 30-minute limit at three of its four corners.
-  Cause: at ngspice's default step control each transient of the receiver took about
-  250,000 Newton iterations (49,000 accepted time points, 15 ps apart: the LO buffers'
-  edges set the step), 3.2 to 3.6 minutes on this 8-core machine when idle, and the
-  blocker, s11 and gain benches together needed about 200 core-minutes here. Fix: the LO
-  benches set the charge tolerance to 1e-13 C with the KLU solver (41 % fewer
-  iterations; gain -0.006 dB and S11 +0.05 dB at tt, gain +0.033 dB and gain drop
-  +0.012 dB at ff_hot against the defaults), and the blocker bench starts its window
-  after 0.25 us (the drop read 0.614 / 0.592 / 0.549 dB after 0.5 / 0.25 / 0.125 us at
-  ff_hot). Rejected: chgtol 1e-12 (gain -0.21 dB and drop +0.07 dB at ff_hot, S11
-  -0.8 dB at tt), 3e-13 (gain +0.14 dB, S11 -2.2 dB at tt), device bypass (33 % less
-  load time, differential output -2.3 %), Gear integration (40 % more iterations), a
-  longer maximum step (the step is never at its 115 ps limit). The power bench keeps the
-  defaults (at 1e-13 C its VDDLO current read 1.9 % high).
+  Cause: at ngspice's default step control each 0.73 us transient of the receiver takes
+  about 250,000 Newton iterations (49,000 accepted time points, 15 ps apart: the LO
+  buffers' edges set the step; the 115 ps maximum step never binds), 3.2 to 3.6 minutes
+  on this machine, and the blocker bench ran 36 of them. Fix: the blocker's window starts
+  after 0.25 us instead of 0.5 us, a third less per blocker run: both gains settle alike,
+  so their difference needs less settling; the drop read 0.236 / 0.227 dB after 0.5 /
+  0.25 us at tt and 0.602 / 0.562 dB at ff_hot, the corner nearest the limit (0.04 dB
+  low there, against a margin of 0.4 dB to 1 dB).
+  First attempt, withdrawn: a charge tolerance of 1e-13 C (ngspice's default 1e-14) with
+  the KLU solver took 41 % fewer iterations, and plain ngspice runs of the gain and s11
+  decks at tt moved the gain by -0.006 dB and S11 by 0.05 dB. But signoff runs ngspice
+  in its HSPICE-compatible mode ("hs a"), and there `.ci/run` of 1167cc9 on a clean clone gave a blocker
+  drop of 0.649 dB at ss_hot where the default tolerances give 0.214 dB, a gain 0.16 dB
+  lower at tt and S11 1.6 dB apart at tt (-12.69 against -14.29 dB). That tolerance
+  allows a charge error of 100 fC a step on every node, against the about 300 fC that
+  the -40 dBm tone moves through the DC block. Also rejected: 1e-12 C (gain
+  -0.21 dB at ff_hot), device bypass (differential output -2.3 %), Gear integration
+  (40 % more iterations). The LO benches keep the default tolerances, and the budget
+  stays over the 200 core-minutes the review aims at (README: Simulation cost).
 - **Smooth bench clocks gave wrong averages.** Tanh-edged clocks with no breakpoints took a
   third fewer time points, but at ngspice's default trtol the averaged differential output
   wandered by +-2.5 % (+-0.2 dB) over microseconds, and the blocker's gain drop at ff_hot
