@@ -10,9 +10,11 @@
 .include dut.inc
 .include stimulus.inc
 .include trim_search.inc
-* ngspice's default step control: a charge tolerance of 1e-13 C took 41 % fewer
-* iterations but moved the blocker's gain drop at ss_hot from 0.21 to 0.65 dB and S11 at
-* tt by 1.6 dB (design notes).
+* ngspice's default step control, with the KLU solver (the same equations; at tt the gain
+* moved by -0.02 dB and S11 by 0.05 dB against Sparse 1.3, for about a tenth less time).
+* A charge tolerance of 1e-13 C took 41 % fewer iterations but moved the blocker's gain
+* drop at ss_hot from 0.21 to 0.65 dB and S11 at tt by 1.6 dB (design notes).
+.options klu
 .control
 set num_threads=1
 alterparam t_settle = 0.25u

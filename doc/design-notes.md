@@ -101,8 +101,10 @@ benches live in `benches/unit/` with their configurations `signoff/unit_*.toml`.
   allows a charge error of 100 fC a step on every node, against the about 300 fC that
   the -40 dBm tone moves through the DC block. Also rejected: 1e-12 C (gain
   -0.21 dB at ff_hot), device bypass (differential output -2.3 %), Gear integration
-  (40 % more iterations). The LO benches keep the default tolerances, and the budget
-  stays over the 200 core-minutes the review aims at (README: Simulation cost).
+  (40 % more iterations). The LO benches keep the default tolerances and take the KLU
+  solver (gain -0.02 dB and S11 +0.05 dB at tt against Sparse 1.3, in signoff's mode;
+  about 10 % less time in plain ngspice), and the budget stays over the 200 core-minutes
+  the review aims at (README: Simulation cost).
 - **Smooth bench clocks gave wrong averages.** Tanh-edged clocks with no breakpoints took a
   third fewer time points, but at ngspice's default trtol the averaged differential output
   wandered by +-2.5 % (+-0.2 dB) over microseconds, and the blocker's gain drop at ff_hot
