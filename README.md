@@ -7,20 +7,21 @@ voltages out, and a power-down pin for the gaps between listen windows. A 4-phas
 follower in front of an inverter (Nehal 2018, "Wideband Reconfigurable Blocker Tolerant
 Receiver for Cognitive Radio Applications", chapter 4) take the baseband current. A
 replica bias with a start-up and a 4-bit trim sets every TIA current. Every block is a
-hand-written SPICE subcircuit on the kit's transistors.
+hand-written SPICE subcircuit on the kit's transistors; the core (mixer, I TIA, bias)
+is drawn in Magic from the kit's device generators and signed off on its extraction.
 
 ```
           VDDLO                          VDDA
- LOI_P ─┐ ┌──────────────┐ LO0..3   ┌────────────── pudrx_core ─────────────────┐
- LOI_N ─┼─┤ pudrx_lobuf  ├─LO0B..3B─┤ pudrx_mixer  BI_P,BI_N   pudrx_tia (I)   ├─ BBI_P,BBI_N
- LOQ_P ─┤ │ AND non-ovl, │─────────►│ 4 CMOS sw. ─────────────► follower+inv x2 │
- LOQ_N ─┘ │ PD gating    │    RF ──►│   │ BQ_P,BQ_N              + CMFB, PD     │
- PD ──────┤              │          │   │                 ▲ VBP, VBN, VCM, VKEEP │
-          └──────────────┘          │   │        pudrx_bias: reference, start-  │
- TRIM[3:0] ─► pudrx_trim ◄── I_core ┤   │        up, replica loop, keeper, PD   │
-              4 x I_ref ───────────►│   │                 │                     │
-                                    └───┼─────────────────┼─────────────────────┘
-                                        ▼ BQ_P,BQ_N       ▼ VBP, VBN, VCM, VKEEP
+ LOI_P ─┐ ┌──────────────┐ LO0..3   ┌────────────── pudrx_core (drawn) ──────────┐
+ LOI_N ─┼─┤ pudrx_lobuf  ├─LO0B..3B─┤ pudrx_mixer  BI_P,BI_N   pudrx_tia (I)     ├─ BBI_P,BBI_N
+ LOQ_P ─┤ │ AND, inter-  │─────────►│ 4 CMOS sw. ─────────────► follower+inv x2  │
+ LOQ_N ─┘ │ lock, PD     │    RF ──►│   │ BQ_P,BQ_N              + CMFB, PD      │
+ PD ──────┤              │          │   │                 ▲ VBP, VBN, VKEEP     │
+          └──────────────┘          │   │        pudrx_bias: reference, start-   │
+ TRIM[3:0] ─► pudrx_trim ◄── I_core ┤   │        up, replica loop, keeper, PD,   │
+              4 x I_ref ───────────►│   │        RF clamp                        │
+                                    └───┼─────────────────┼──────────────────────┘
+                                        ▼ BQ_P,BQ_N       ▼ VBP, VBN, VKEEP
                                     pudrx_tia (Q) ───────────────────────────── BBQ_P,BBQ_N
 ```
 
@@ -29,51 +30,56 @@ hand-written SPICE subcircuit on the kit's transistors.
 Every row of the specification (the locked limits, `signoff/pudrx.limits.toml`) and the
 project's own rows (`signoff/pudrx.toml`), worst over the four corners (tt 1.80 V 27 C;
 ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C) and, where the row says
-so, over 20 fixed-seed mismatch samples a corner; every receiver bench runs at the trim
-code chosen for its corner and sample. Figures from `.ci/run` (which runs `make test`,
-`signoff run signoff/pudrx.toml`) with an empty HOME on a clean clone of commit bfadf9a,
-8 cores, 23 minutes, ending SIGNOFF OPEN: every failure is on the pending list (the
-model's row model_gain, not built). The circuits and benches of this commit are those of
-bfadf9a, and `spec/` holds that run's table and values. "On the schematic": no layout
-is drawn yet, so the rows the specification judges on the extracted core run on the
-schematic with estimated wire loads. `make typ LO=433MHz` on the same clone printed
-31.80 dB, -19.26 dB and 7.94 mA + 4.38 mA (7 minutes).
+so, over fixed-seed mismatch samples; every receiver bench runs at the trim code chosen
+for its corner and sample. Figures from `.ci/run` (which runs `make test`) with an empty
+HOME on a clean clone of commit f49f137, on this project's 8-core machine:
+45 minutes, 258 core-minutes of user time, verdicts SIGNOFF PASS for the drawn
+core, SIGNOFF PASS for the crossed corners and SIGNOFF OPEN for the receiver (every
+failure on the pending list: the model's row model_gain, not built). `spec/` holds the
+receiver run's table and values (written by signoff, copied by `make spec`).
+
+The core (mixer, I TIA, bias) simulates from its extraction in every receiver bench; the
+Q TIA, the LO buffers and the trim DAC, which are not drawn, from their schematics.
+signoff marks a row "on the schematic" wherever any cell of the bench has no extraction,
+so every receiver row below reads so.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| conv_gain | at least 24 dB | 30.521 dB | ff_hot | met on the schematic |
-| nf_dsb | at most 10 dB | 5.9366 dB | ss_hot | met on the schematic |
-| blocker_gain_drop | at most 1 dB | 0.74067 dB | ff_hot | met on the schematic |
-| tia_iq_trimmed | at most 10 % | 3.478 % | ss_cold sample 5 | met on the schematic |
-| wake_time | at most 2 us | 0.74352 us | ss_hot | met on the schematic |
-| active_power | at most 30 mW | 22.174 mW | tt | met on the schematic |
-| pd_current | at most 10 uA | 1.0375 uA | ff_hot | met on the schematic |
-| tia_phase_margin | at least 45 deg | 103.14 deg | ss_cold | met on the schematic |
-| bias_startup | at most 2 us | 0.46615 us | ss_cold | met on the schematic |
+| conv_gain | at least 24 dB | 30.494 dB | ff_hot | met on the schematic |
+| nf_dsb | at most 10 dB | 6.3237 dB | ss_hot | met on the schematic |
+| blocker_gain_drop | at most 1 dB | 0.56528 dB | ff_hot | met on the schematic |
+| tia_iq_trimmed | at most 10 % | 4.303 % | ss_cold sample 10 | met on the schematic |
+| wake_time | at most 2 us | 0.90261 us | ss_hot | met on the schematic |
+| active_power | at most 30 mW | 23.012 mW | tt | met on the schematic |
+| pd_current | at most 10 uA | 2.1815 uA | ff_hot | met on the schematic |
+| tia_phase_margin | at least 45 deg | 102.6 deg | ss_cold | met on the schematic |
+| bias_startup | at most 2 us | 0.48859 us | ss_cold | met on the schematic |
 | model_gain | at most 1 dB | not measured | - | not measured |
-| s11 | at most -10 dB | -13.7 dB | ss_hot f_lo=433000000.0 | met on the schematic (stretch) |
+| s11 | at most -10 dB | -10.372 dB | ss_hot f_lo=470000000.0 | met on the schematic (stretch) |
 | nf_blocker | at most 15 dB | not measured | - | not measured (stretch) |
-| bias_state_startup | at most 10 % | 1.5327 % | ff_hot | met on the schematic |
-| bias_state_wake | at most 10 % | 1.5327 % | ff_hot | met on the schematic |
-| bias_startup_mismatch | at most 2 us | 0.49278 us | ss_cold sample 1 | met on the schematic |
-| bias_state_startup_mismatch | at most 10 % | 3.6668 % | ss_cold sample 5 | met on the schematic |
-| wake_mismatch | at most 2 us | 0.74371 us | ss_cold sample 1 | met on the schematic |
-| bias_state_wake_mismatch | at most 10 % | 3.6668 % | ss_cold sample 5 | met on the schematic |
+| bias_state_startup | at most 10 % | 1.536 % | ff_hot | met on the schematic |
+| bias_state_wake | at most 10 % | 1.536 % | ff_hot | met on the schematic |
+| bias_startup_mismatch | at most 2 us | 0.52713 us | ss_cold sample 8 | met on the schematic |
+| bias_state_startup_mismatch | at most 10 % | 4.1131 % | ss_cold sample 10 | met on the schematic |
+| wake_mismatch | at most 2 us | 0.85449 us | ss_cold sample 8 | met on the schematic |
+| bias_state_wake_mismatch | at most 10 % | 4.1131 % | ss_cold sample 10 | met on the schematic |
+| wake_rf0 | at most 2 us | 1.0082 us | ss_hot | met on the schematic |
+| wake_rfvdd | at most 2 us | 0.8789 us | ss_hot | met on the schematic |
+| blocker_gain_drop_mismatch | at most 1 dB | 0.56095 dB | ff_hot sample 1 | met on the schematic |
+| lo_gap | at least 5 ps | 41.148 ps | ff_hot | met on the schematic |
+| lo_gap_mismatch | at least 5 ps | 40.639 ps | ff_hot sample 10 | met on the schematic |
 
-An earlier run of commit ded993b (the same circuits and benches) gave the same values
-to the last digit of `spec/values.csv` and ended SIGNOFF FAIL for one reason only: its
-pending list also named the stretch row nf_blocker, under which nothing fails (signoff
-asks for such a row to be removed); bfadf9a removed it.
+Further figures of that run, at tt / ss_cold / ss_hot / ff_hot: conversion gain 31.57 / 32.11 / 31.63 / 30.49 dB;
+trim code 8 / 11 / 11 / 4; NF 5.26 / 4.66 / 6.32 / 5.91 dB; blocker gain drop 0.22 / 0.19 / 0.23 / 0.57 dB (ff_hot's five
+mismatch samples 0.54 to 0.56 dB); TIA loop margin 105 / 103 / 105 / 107 deg; wake 0.61 / 0.80 / 0.90 / 0.51 us, with RF
+precharged to 0 V 0.74 / 0.89 / 1.01 / 0.59 us and to VDD 0.58 / 0.79 / 0.88 / 0.52 us; start-up 0.29 / 0.49 / 0.47 / 0.19 us; LO gap where the
+switches conduct 79 / 140 / 113 / 41 ps; S11 at 400 / 433 / 470 MHz: tt -14.9 / -14.3 / -14.1 dB; ss_cold -12.9 / -12.6 / -11.9 dB; ss_hot -11.0 / -10.7 / -10.4 dB; ff_hot -15.8 / -15.4 / -15.1 dB. At tt the supplies draw
+8.01 mA (VDDA, of which 3.79 mA in each TIA) and 4.77 mA (VDDLO): 23.0 mW; power-down current at ff_hot 2.18 uA.
 
-Further figures of that run, at tt / ss_cold / ss_hot / ff_hot: conversion gain 31.80 /
-32.70 / 32.24 / 30.52 dB; trim code 8 / 11 / 11 / 4; NF 5.06 / 4.47 / 5.94 / 5.71 dB;
-blocker gain drop 0.38 / 0.28 / 0.47 / 0.74 dB; TIA loop margin 105 / 103 / 106 / 108 deg
-(common mode 120 / 117 / 123 / 124 deg); wake 0.53 / 0.71 / 0.74 / 0.41 us, with RF
-precharged to 0 V 0.76 / 0.96 / 1.00 / 0.61 us and to VDD 0.32 / 0.70 / 0.58 / 0.76 us
-(F7); start-up 0.24 / 0.47 / 0.39 / 0.12 us; S11 at 400 / 433 / 470 MHz: tt -19.0 /
--19.3 / -18.2 dB, ss_cold -18.0 / -18.7 / -18.6 dB, ss_hot -15.2 / -13.7 / -15.0 dB,
-ff_hot -18.4 / -19.2 / -18.9 dB. At tt the supplies draw 7.94 mA (VDDA, of which 3.76 mA
-in each TIA) and 4.38 mA (VDDLO): 22.2 mW; power-down current at ff_hot 1.04 uA.
+The drawn core alone (`signoff/core.toml`): DRC (KLayout and Magic), LVS (netgen) and
+extraction pass, and the TIA loop's phase margin on Magic's netlist as extracted is
+102.6 to 107.4 deg over the four corners (at least 45). The crossed corners
+(`signoff/crossings.toml`, below): tia_swing_up 304.7 mV at fs_162_85_h; tia_swing_up 489.8 mV at sf_162_m40_h; tia_swing_dn 320 mV at fs_162_85_h; tia_swing_dn 644.1 mV at sf_162_m40_h; rail_headroom 0.2194 V at ss_162_m40_l; rail_headroom 0.2406 V at sf_162_m40_h; rail_headroom 0.6447 V at fs_162_85_h; wake_time 1.213 us at ff_198_m40_h; wake_rfvdd 0.5084 us at sf_198_85_l; wake_rfvdd 1.198 us at ff_198_m40_h; lo_gap 52.92 ps at ff_198_m40_h.
 
 ## Set-up
 
@@ -82,44 +88,58 @@ Two commands, from a clone, on a machine with the tools below:
     make typ LO=433MHz     # the main job: conversion gain, S11 and supply current at tt
     make test              # the tests: the whole sign-off run, as CI runs it
 
-`make test` is `signoff run signoff/pudrx.toml`. It takes about 23 minutes
-on 8 cores.
+`make test` draws the core (`make layout`), extracts it (`make pex-netlist`), then runs
+`signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and `signoff/pudrx.toml`;
+each run's last line is its verdict; on 8 cores it takes about 45 minutes (Results). `.ci/run` installs make and Python from Debian,
+checks that every tool below is on the machine, prints `signoff/pending` and runs
+`make test`.
 
-Tools the project needs (signoff, ngspice and the kit are the machine's own; `.ci/run`
-installs make and Python from Debian and fails if a tool is missing):
+Tools the project needs (all but make and Python are the machine's own; `.ci/run` fails
+plainly if one is missing):
 - **`signoff`**, the project's sign-off tool. It judges every row of the specification
-  from ngspice runs of the benches at every corner and mismatch sample, and compares the
-  locked limits with `../shared/lock` by itself. Its last line decides: only
+  from ngspice runs of the benches at every corner and mismatch sample, checks the drawn
+  core (DRC with KLayout and Magic, LVS with netgen, extraction with Magic), and compares
+  the locked limits with the lock by itself. Its last line decides: only
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure stands on the
   pending list (below); SIGNOFF FAIL and SIGNOFF ERROR fail CI.
-- ngspice 45, and the SKY130 kit under `$PDK_ROOT` (sky130A, `libs.tech/combined`
-  models).
+- ngspice 45, and the SKY130 kit under `$PDK_ROOT` (sky130A: the `libs.tech/combined`
+  models and Magic's device generators).
+- Magic 8.3, netgen 1.5 and KLayout 0.30 (layout, LVS, DRC, the layout picture).
 - Python 3 (standard library only) and GNU make.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make typ LO=433MHz` | gain, s11 and power benches at tt with the LO at the given frequency (in MHz, 100 to 1000): conversion gain, S11 and supply currents |
+| `make typ LO=433MHz` | gain, s11 and power benches at tt on the extracted core with the LO at the given frequency (in MHz, 100 to 1000): conversion gain, S11 and supply currents |
 | `make trim CODE=n` | I and Q TIA quiescent current at tt for trim code n (0 to 15) at 1.62, 1.8 and 1.98 V (design review F2) |
-| `make corners` | every row at every corner and the fixed-seed mismatch runs (`signoff run ... --only spec`), including start-up and wake with 20 samples at ss_cold (F8) |
+| `make corners` | every row at every corner and the fixed-seed mismatch runs (`signoff run ... --only spec`) |
 | `make test` | the whole sign-off run, as CI runs it |
-| `make layout`, `lvs`, `pex`, `model-check`, `datasheet` | not built yet: they say so and exit non-zero |
+| `make spec` | copies the last run's table and values (written by signoff) into `spec/` |
+| `make layout` | the core from `layout/pudrx_core.tcl` in Magic (batch): `build/layout/pudrx_core.gds` |
+| `make lvs` | DRC (KLayout, Magic) and LVS (netgen) of the core, through `signoff run signoff/core.toml --only drc,lvs` |
+| `make pex-netlist` | Magic's extraction of the core (`signoff extract`) and, from it, the merged netlist that the receiver's benches simulate (`build/pex/pudrx_core.spice`) |
+| `make pex` | the extraction and the core's own row (the TIA loop's phase margin) at every corner |
+| `make layout-png` | the core's picture, `doc/pudrx_core.png` |
+| `make layout-block BLOCK=pudrx_tia` | one drawn block alone (mixer, TIA or bias), for `signoff run signoff/blocks.toml --only drc,lvs` |
+| `make s11-check` | the short S11 run at tt; fails printing "S11 undefined" where the tone is off (design review F4) |
+| `make model-check`, `make datasheet` | not built yet: they say so and exit non-zero |
 
-A bad argument (`LO=fast`, `LO=0MHz`, `CODE=16`) is refused with a message and exit
-status 2, and nothing is run. While designing, one bench runs at one corner with
+A bad argument (`LO=fast`, `LO=0MHz`, `CODE=16`, `BLOCK=x`) is refused with a message
+and exit status 2, and nothing is run. While designing, one bench runs at one corner with
 `signoff sim signoff/pudrx.toml BENCH --corner tt`; the block benches have their own
 configurations (`signoff/unit_lomix.toml`, `unit_tia.toml`, `unit_bias.toml`, benches in
-`benches/unit/`).
+`benches/unit/`), and `python3 scripts/crossings.py --run BENCH` runs one receiver bench
+at the 41 crossed corners (below).
 
 ## Pending
 
 `signoff/pending` lists every figure not yet met, with its worst figure and reason, and
-every part of the specification not built yet; CI prints it. Now it holds:
-no figure that misses. Not built yet: the real-number SystemVerilog model with its
-bench (rows model_gain, pending, and nf_blocker, a stretch row printed as not measured),
-the layout of the core with LVS and extraction, the datasheet, and the planted faults
-of design review F4, F6 and F8.
+every part of the specification not built yet; CI prints it. Now it holds: the
+real-number SystemVerilog model with its bench (the row model_gain, and the stretch row
+nf_blocker, printed as not measured), the datasheet, and design review F3's Z_in
+comparison (f3_zin: the equations and the s11 bench 18.7 ohm apart at tt, against 10
+ohm; Equations against benches, below).
 
 ## Design
 
@@ -127,71 +147,266 @@ of design review F4, F6 and F8.
 
 | Block | File | What it is |
 |---|---|---|
-| LO buffers | `circuits/pudrx_lobuf.spice` | per phase a NAND3 (two bench clocks and PD_B) and inverter chains to the NMOS gate (LOk) and, one inverter longer, the PMOS gate (LOkB); the final stage's slow rise and fast fall make the 20 to 40 ps gap between phases; standard-threshold devices, PMOS at L = 0.18 um for leakage |
+| LO buffers | `circuits/pudrx_lobuf.spice` | per phase a NAND3 (two bench clocks and PD_B) that arms the phase, and an interlock: phase k+1's final PMOS may turn on only once phase k's NMOS switch gate has fallen (a sense inverter on LOk feeds the NAND that drives it), so the gap between phases where the switches conduct is a sum of delays, not a difference of skews; split-gate final stages for LOk and LOkB; standard-threshold devices, PMOS off in power-down at L = 0.17 to 0.18 um for leakage |
 | Mixer | `circuits/pudrx_mixer.spice` | four transmission gates: native NMOS (nfet_03v3_nvt, 240 um, L = 0.5 um: its overdrive is V_LO - V_CM at every corner) and a 50 um lvt PMOS |
-| TIA | `circuits/pudrx_tia.spice` | two halves (native follower, 10 units, into an lvt inverter; R_F 5.78 kohm at tt, C_F 29.1 pF MIM, C_BB 51 to 58 pF accumulation MOS), one PMOS rail source feeding both inverters' shared rail VDDT, a resistive CMFB that trims the output CM onto VCM with a steered, fixed tail, and power-down switches (F6) |
-| Bias | `circuits/pudrx_bias.spice` | PTAT plus CTAT reference (V_BE/R_C + dV_BE/R_P, sky130 PNPs, res_high_po) with a start-up that senses the PNP branch (F8); the VBN diode (4 units at 4 x I_ref); the replica half at 1:10 and its op-amp loop, which holds VBP where one rail-source unit carries I_ref at the replica's rail voltage (F2); the keeper that holds RF and VKEEP near V_CM in power-down (F7) |
+| TIA | `circuits/pudrx_tia.spice` | two halves (native follower, 10 units, into an lvt inverter; R_F 5.78 kohm at tt, C_F 29.1 pF MIM, C_BB 51 to 58 pF accumulation MOS), one PMOS rail source feeding both inverters' shared rail VDDT, a resistive CMFB that holds the output CM at VDDT/2 (a divider on the TIA's own rail) by steering a fixed tail into R_F, and power-down switches (F6) that also open the divider |
+| Bias | `circuits/pudrx_bias.spice` | PTAT plus CTAT reference (V_BE/R_C + dV_BE/R_P, sky130 PNPs 1:8, res_high_po) with a start-up that senses the PNP branch (F8); the VBN diode (4 units at 4 x I_ref); the replica half at 1:10 and its op-amp loop, which holds VBP where one rail-source unit carries I_ref at the replica's rail voltage (F2); the keeper that holds RF and VKEEP near the input CM in power-down (F7), and the RF clamp to VSS, active only while the part is on |
 | Trim DAC | `circuits/pudrx_trim.spice` | PMOS binary mirror: IOUT = 4 x I_core x (0.70 + 0.04 x code), legs switched at their gates |
-| Core | `circuits/pudrx_core.spice` | the block to be drawn: mixer, I TIA, bias; the I TIA's and the replica's supplies and the I TIA's feedback ends (FBI_P, FBI_N, the loop bench's break) are pins of their own |
-| Top | `circuits/pudrx.spice` | core, Q TIA, LO buffers, trim DAC, estimated wire capacitance on the core's ports, and 0 V probes joining the TIAs' and the replica's supplies to VDDA |
+| Core | `circuits/pudrx_core.spice` | the drawn block: mixer, I TIA, bias; the I TIA's and the replica's supplies and the I TIA's feedback ends (FBI_P, FBI_N, the loop bench's break) are pins of their own |
+| Top | `circuits/pudrx.spice` | core, Q TIA, LO buffers, trim DAC, estimated capacitance of the lines between the core and the undrawn blocks, and 0 V probes joining the TIAs' and the replica's supplies to VDDA |
+
+The Q TIA is the same subcircuit as the I TIA. Only the I path is drawn: in the
+receiver's benches the core (mixer, I TIA, bias) simulates from its extraction, and the
+Q TIA, the LO buffers and the trim DAC from their schematics.
 
 Currents are multiples of the unit I_ref = 18 uA: per TIA pair 2 x 50 follower-sink
-units, 100 rail-source units, 4 CMFB-tail and 2 level-shifter units, so I_nom = 206 x
-18 uA = 3.708 mA per pair; the replica carries 10 units, 180 uA. The trim code is chosen
-at 27 C and 1.8 V from the replica current, for each process corner and mismatch sample
-(every receiver bench starts with this search, `benches/trim_search.inc`), then held.
+units, 100 rail-source units and 8 CMFB-tail units, so I_nom = 208 x 18 uA = 3.744 mA
+per pair; the replica carries 10 units, 180 uA. The trim code is chosen at 27 C and
+1.8 V from the replica current, for each process corner and mismatch sample (every
+receiver bench starts with this search, `benches/trim_search.inc`), then held.
 
 ### DC stack (design review F1, F5)
 
-One common-mode line V_CM: mixer baseband nodes, TIA inputs and outputs, and the CMFB's
-target. With one native NMOS follower and no PMOS follower, V_CM = V_GS(inverter N) +
-V_GS(follower), and the rail VDDT floats to V_GS(N) + V_SG(P) at the fixed inverter
-current, so the stack closes at 1.62 V and -40 C with the rail source's headroom
-VDDA - VDDT above 0.2 V. From the gain bench's operating point (phase 0 held on) in the
-run named under Results:
+Two common-mode levels. The input CM (the mixer's baseband nodes and the TIA inputs) is
+the halves' own self-bias, V_GS(inverter N) + V_GS(follower): with one native NMOS
+follower and no PMOS follower the stack closes at 1.62 V and -40 C. The rail VDDT floats
+to V_GS(N) + V_SG(P) at the fixed inverter current, and the output CM is held at VDDT/2,
+the middle of the inverters' output range, so that the -6 dBm blocker's swing (about
+0.23 V peak at each output) fits above and below it. From the dcstack bench on the
+extracted core (operating point with phase 0 held on; the swing room is where the
+transimpedance slope falls to 90 %), in the crossed-corner sweep below (the four
+corners are crossings of it):
 
-| Corner | V_CM, TIA input / output | VDDT | Follower V_GS | Inverter V_GS (N) / V_SG (P) | R_sw | Rail-source headroom VDDA - VDDT |
-|---|---|---|---|---|---|---|
-| tt (1.80 V, 27 C) | 0.680 / 0.680 V | 1.197 V | 0.071 V | 0.608 / 0.589 V | 8.15 ohm | 0.603 V |
-| ss_cold (1.62 V, -40 C) | 0.848 / 0.849 V | 1.399 V | 0.183 V | 0.666 / 0.733 V | 8.22 ohm | 0.221 V |
-| ss_hot (1.62 V, 85 C) | 0.670 / 0.669 V | 1.163 V | 0.061 V | 0.609 / 0.553 V | 11.90 ohm | 0.457 V |
-| ff_hot (1.98 V, 85 C) | 0.525 / 0.524 V | 1.010 V | -0.031 V | 0.557 / 0.453 V | 8.40 ohm | 0.970 V |
+| Corner | trim code | V_CM in / out | VDDT | Follower V_GS | Inverter V_GS (N) / V_SG (P) | R_sw | Rail-source headroom VDDA - VDDT | A | Z_in | Room up / down |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (1.80 V, 27 C) | 8 | 0.682 / 0.622 V | 1.196 V | 0.072 V | 0.610 / 0.586 V | 8.16 ohm | 0.604 V | 22.0 | 250 ohm | 483 / 497 mV |
+| ss_cold (1.62 V, -40 C) | 11 | 0.854 / 0.737 V | 1.400 V | 0.185 V | 0.670 / 0.730 V | 8.28 ohm | 0.220 V | 25.0 | 243 ohm | 554 / 640 mV |
+| ss_hot (1.62 V, 85 C) | 11 | 0.675 / 0.607 V | 1.164 V | 0.063 V | 0.612 / 0.552 V | 11.95 ohm | 0.456 V | 21.7 | 296 ohm | 426 / 480 mV |
+| ff_hot (1.98 V, 85 C) | 4 | 0.524 / 0.513 V | 1.006 V | -0.032 V | 0.556 / 0.451 V | 8.37 ohm | 0.974 V | 18.8 | 258 ohm | 448 / 371 mV |
 
-The native follower's V_GS is near zero, so the inverter's gates sit just below V_CM and
-both inverter devices near threshold; the rail source keeps 0.22 V at ss_cold. R_sw is
-at most 11.9 ohm (ss_hot) against 15 ohm, and 8.15 ohm at tt against 10 ohm.
+The native follower's V_GS is near zero, so the inverter's gates sit just below the
+input CM and both inverter devices near threshold; the rail source keeps 0.22 V at
+ss_cold. R_sw is at most 11.95 ohm (ss_hot) against 15 ohm, and 8.16 ohm at tt against
+10 ohm.
+
+### Layout of the core
+
+![The drawn core: mixer (left), I TIA with its two halves mirrored about the core's axis, bias (right)](doc/pudrx_core.png)
+
+`layout/pudrx_core.tcl` draws the core in Magic from the kit's device generators
+(Magic's sky130 procedures), placed and wired by the scripts themselves
+(`layout/pudrx_mixer.tcl`, `pudrx_tia.tcl`, `pudrx_bias.tcl`, with the few drawing
+helpers of `layout/lib.tcl`): 520 x 216 um (112,320 um²). Left to right in signal
+order: the mixer, one switch cell (native NMOS beside an lvt PMOS) placed four times,
+mirrored about the two axes through the RF node, so the four switches and their LO and
+baseband wires are alike by construction; the I TIA, its two halves one procedure drawn
+twice, mirrored about the core's axis (every device, R_F, C_F and wire of one half the
+mirror image of the other's), the CMFB pair and the mirror as two-finger units in
+common-centroid order with a shorted dummy finger at each row end, every row of fingers
+in its own guard ring and a p+ ring on VSS around the block; the bias block, whose
+replica half faces the TIA with the TIA's unit devices in the TIA's orientation, the
+reference PNPs 1:8 in a 5 x 5 common-centroid array with a ring of dummies, R_C and R_P
+as side-by-side stripes with dummies outside, the op-amp pairs and loads with a dummy at
+each end (the loop load A B B A), every group in its own tap ring. VDDA runs on metal5 along the top with the keeper's RF line, VSS on metal4 along
+the bottom; the LO lines enter on metal4 at the left edge. The ports are labelled in the
+top cell in the order of `circuits/pudrx_core.spice`. `make layout-png` draws the
+picture above (KLayout, `scripts/layout_png.py`).
+
+Signed off in `signoff/core.toml` (the run under Results): DRC with KLayout and Magic,
+LVS with netgen against the core's schematic, and Magic's extraction (capacitance
+only). The extraction holds 13.96 pF of wiring capacitance: 365 fF on RF, 36 to 37 fF on
+each NMOS switch gate line and 14 to 17 fF on each PMOS gate line, 3.46 pF on each of
+BI_P and BI_N (C_F's MIM plates with the metal4 above them: Magic counts metal4 over
+metal3 inside the MIM area, so C_F reads 4.6 % high) and 0.53 pF on each output.
+Magic writes every finger as a device (1,675 transistors); the receiver's
+configurations simulate it with each device's parallel fingers merged into one
+(`scripts/pex_merge.py`, by `make pex-netlist`: 137 transistors, every wiring capacitor
+kept), which costs 1.5 times the schematic's simulation time where the raw netlist cost
+15 times. The core's own configuration judges its row on Magic's netlist as written.
+
+### Crossed corners (issue "Crossed corners"; review of the first cut, repair 1)
+
+The specification's ranges allow more than its four corners: each of the processes tt,
+ss, ff, fs and sf at 1.62 V and 1.98 V, at -40 C and 85 C, with resistors and
+capacitors high (`_h`) and low (`_l`), 40 crossings, and tt at 1.8 V and 27 C. The
+short benches that decide the blocks ran once at all 41, outside CI, on the extracted
+core (`python3 scripts/crossings.py --run BENCH` for dcstack, logap, startup, wake,
+wake_rf0, wake_rfvdd and loop, on the circuits and benches of commit 1167cc9;
+the table is `python3 scripts/crossings.py --table`). The four corners are crossings:
+tt_180_27_n, ss_162_m40_h (ss_cold), ss_162_85_h (ss_hot), ff_198_85_l (ff_hot).
+
+| crossing | code | V_CM in (V) | V_CM out (V) | VDDA - VDDT (V) | R_sw (ohm) | A | Z_in (ohm) | room up (mV) | room down (mV) | LO gap (ps) | start-up (us) | wake (us) | wake, RF 0 V (us) | wake, RF VDD (us) | loop margin (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_180_27_n | 8 | 0.682 | 0.622 | 0.604 | 8.2 | 22.0 | 250 | 483 | 497 | 78.8 | 0.29 | 0.61 | 0.74 | 0.58 | 105 |
+| tt_162_m40_h | 11 | 0.788 | 0.682 | 0.323 | 7.0 | 24.1 | 255 | 512 | 581 | 113.1 | 0.41 | 0.70 | 0.89 | 0.69 | 103 |
+| tt_162_m40_l | 4 | 0.789 | 0.689 | 0.322 | 7.0 | 22.9 | 201 | 524 | 534 | 113.1 | 0.39 | 0.65 | 0.76 | 0.64 | 104 |
+| tt_162_85_h | 11 | 0.607 | 0.552 | 0.560 | 10.6 | 20.5 | 314 | 376 | 410 | 89.0 | 0.41 | 0.79 | 0.91 | 0.68 | 106 |
+| tt_162_85_l | 4 | 0.608 | 0.557 | 0.559 | 10.6 | 19.4 | 248 | 438 | 397 | 89.0 | 0.40 | 0.72 | 0.81 | 0.69 | 107 |
+| tt_198_m40_h | 11 | 0.773 | 0.698 | 0.631 | 5.7 | 24.7 | 249 | 530 | 618 | 68.8 | 0.22 | 0.64 | 0.75 | 0.63 | 103 |
+| tt_198_m40_l | 4 | 0.774 | 0.704 | 0.630 | 5.7 | 23.5 | 196 | 534 | 569 | 68.8 | 0.20 | 0.51 | 0.56 | 0.51 | 104 |
+| tt_198_85_h | 11 | 0.590 | 0.566 | 0.868 | 9.2 | 21.1 | 306 | 427 | 456 | 56.2 | 0.24 | 0.62 | 0.71 | 0.59 | 105 |
+| tt_198_85_l | 4 | 0.590 | 0.568 | 0.868 | 9.2 | 20.0 | 242 | 477 | 427 | 56.3 | 0.24 | 0.55 | 0.63 | 0.51 | 107 |
+| ss_162_m40_h | 11 | 0.854 | 0.737 | 0.220 | 8.3 | 25.0 | 243 | 554 | 640 | 139.6 | 0.49 | 0.80 | 0.89 | 0.79 | 103 |
+| ss_162_m40_l | 4 | 0.855 | 0.745 | 0.219 | 8.3 | 23.7 | 192 | 535 | 579 | 139.6 | 0.45 | 0.73 | 0.79 | 0.73 | 104 |
+| ss_162_85_h | 11 | 0.675 | 0.607 | 0.456 | 12.0 | 21.7 | 296 | 426 | 480 | 112.7 | 0.47 | 0.90 | 1.01 | 0.88 | 105 |
+| ss_162_85_l | 4 | 0.676 | 0.613 | 0.455 | 12.0 | 20.5 | 234 | 471 | 445 | 112.8 | 0.45 | 0.83 | 0.91 | 0.81 | 106 |
+| ss_198_m40_h | 11 | 0.838 | 0.754 | 0.525 | 6.4 | 25.7 | 237 | 571 | 668 | 82.2 | 0.24 | 0.68 | 0.65 | 0.65 | 103 |
+| ss_198_m40_l | 4 | 0.839 | 0.760 | 0.524 | 6.4 | 24.4 | 187 | 540 | 620 | 82.2 | 0.22 | 0.46 | 0.60 | 0.50 | 104 |
+| ss_198_85_h | 11 | 0.657 | 0.622 | 0.762 | 10.1 | 22.3 | 289 | 473 | 517 | 71.1 | 0.30 | 0.67 | 0.78 | 0.66 | 105 |
+| ss_198_85_l | 4 | 0.658 | 0.625 | 0.762 | 10.1 | 21.0 | 229 | 495 | 475 | 71.2 | 0.27 | 0.62 | 0.68 | 0.59 | 106 |
+| ff_162_m40_h | 12 | 0.727 | 0.628 | 0.422 | 6.1 | 23.0 | 267 | 466 | 531 | 85.6 | 0.36 | 0.65 | 0.82 | 0.61 | 103 |
+| ff_162_m40_l | 4 | 0.724 | 0.634 | 0.425 | 6.1 | 21.8 | 211 | 499 | 483 | 85.4 | 0.35 | 0.60 | 0.71 | 0.56 | 105 |
+| ff_162_85_h | 12 | 0.544 | 0.509 | 0.659 | 9.4 | 19.3 | 335 | 288 | 345 | 67.7 | 0.35 | 0.76 | 0.86 | 0.74 | 106 |
+| ff_162_85_l | 4 | 0.540 | 0.507 | 0.663 | 9.4 | 18.2 | 266 | 394 | 341 | 67.4 | 0.32 | 0.67 | 0.73 | 0.58 | 108 |
+| ff_198_m40_h | 12 | 0.712 | 0.644 | 0.733 | 5.1 | 23.6 | 261 | 493 | 567 | 52.9 | 0.19 | 1.21 | 1.14 | 1.20 | 103 |
+| ff_198_m40_l | 4 | 0.709 | 0.647 | 0.736 | 5.1 | 22.4 | 206 | 516 | 517 | 52.8 | 0.16 | 0.51 | 0.50 | 0.50 | 104 |
+| ff_198_85_h | 12 | 0.527 | 0.515 | 0.970 | 8.4 | 19.9 | 326 | 352 | 392 | 41.4 | 0.19 | 0.59 | 0.69 | 0.65 | 106 |
+| ff_198_85_l | 4 | 0.524 | 0.513 | 0.974 | 8.4 | 18.8 | 258 | 448 | 371 | 41.1 | 0.19 | 0.51 | 0.59 | 0.52 | 107 |
+| fs_162_m40_h | 11 | 0.903 | 0.679 | 0.410 | 8.4 | 23.7 | 257 | 439 | 491 | 103.9 | 0.45 | 0.70 | 0.92 | 0.58 | 103 |
+| fs_162_m40_l | 4 | 0.903 | 0.698 | 0.408 | 8.4 | 22.5 | 203 | 459 | 444 | 103.9 | 0.40 | 0.64 | 0.80 | 0.57 | 104 |
+| fs_162_85_h | 11 | 0.722 | 0.583 | 0.645 | 11.8 | 19.3 | 307 | 305 | 320 | 98.5 | 0.42 | 0.84 | 0.89 | 0.72 | 107 |
+| fs_162_85_l | 4 | 0.723 | 0.594 | 0.643 | 11.8 | 18.2 | 247 | 334 | 278 | 98.6 | 0.40 | 0.76 | 0.79 | 0.72 | 109 |
+| fs_198_m40_h | 11 | 0.887 | 0.692 | 0.720 | 6.3 | 24.3 | 251 | 471 | 536 | 72.3 | 0.21 | 0.64 | 0.60 | 0.65 | 103 |
+| fs_198_m40_l | 4 | 0.888 | 0.708 | 0.719 | 6.3 | 23.2 | 198 | 490 | 480 | 72.3 | 0.20 | 0.46 | 0.56 | 0.42 | 104 |
+| fs_198_85_h | 11 | 0.705 | 0.580 | 0.956 | 10.0 | 20.3 | 304 | 338 | 362 | 63.1 | 0.25 | 0.64 | 0.66 | 0.54 | 106 |
+| fs_198_85_l | 4 | 0.706 | 0.590 | 0.955 | 10.0 | 19.2 | 242 | 382 | 328 | 63.1 | 0.23 | 0.59 | 0.65 | 0.55 | 108 |
+| sf_162_m40_h | 11 | 0.672 | 0.688 | 0.241 | 6.1 | 24.2 | 253 | 490 | 644 | 109.9 | 0.47 | 0.71 | 0.83 | 0.68 | 103 |
+| sf_162_m40_l | 4 | 0.671 | 0.686 | 0.241 | 6.0 | 22.9 | 200 | 537 | 590 | 109.8 | 0.44 | 0.66 | 0.74 | 0.62 | 104 |
+| sf_162_85_h | 11 | 0.490 | 0.551 | 0.478 | 9.4 | 20.9 | 307 | 285 | 472 | 76.5 | 0.40 | 0.79 | 0.86 | 0.71 | 106 |
+| sf_162_85_l | 4 | 0.491 | 0.547 | 0.477 | 9.4 | 19.8 | 243 | 503 | 440 | 76.5 | 0.39 | 0.72 | 0.77 | 0.67 | 107 |
+| sf_198_m40_h | 11 | 0.659 | 0.708 | 0.544 | 5.1 | 24.9 | 246 | 505 | 672 | 65.4 | 0.23 | 0.87 | 0.77 | 0.73 | 103 |
+| sf_198_m40_l | 4 | 0.660 | 0.705 | 0.544 | 5.1 | 23.7 | 194 | 543 | 618 | 65.4 | 0.20 | 0.50 | 0.52 | 0.44 | 104 |
+| sf_198_85_h | 11 | 0.473 | 0.567 | 0.784 | 8.3 | 21.4 | 300 | 303 | 508 | 46.0 | 0.24 | 0.61 | 0.67 | 0.66 | 105 |
+| sf_198_85_l | 4 | 0.474 | 0.560 | 0.784 | 8.4 | 20.3 | 237 | 515 | 461 | 46.1 | 0.22 | 0.55 | 0.59 | 0.51 | 107 |
+
+Each column's worst: rail-source headroom 0.219 V (ss_162_m40_l; at least 0.2 V), R_sw
+12.0 ohm (ss at 1.62 V, 85 C), output swing room 278 mV down (fs_162_85_l) and 285 mV up
+(sf_162_85_h) against the 0.25 V the blocker's swing needs, LO gap 41.1 ps (ff_198_85_l),
+start-up 0.49 us, wake 1.21 us and with RF precharged 1.14 us (0 V) and 1.20 us (VDD),
+all at ff_198_m40_h, against 2 us, and loop margin 103 deg. The three failures that the
+review's run at seven crossings found, each mended at its cause (design notes):
+
+- **Blocker compression at fs, 1.62 V, 85 C** (3.10 dB against 1 dB): the output CM was
+  tied to the input CM, 0.26 V under VDDT there. The CMFB now holds the output CM at
+  VDDT/2: swing room at least 278 mV at every crossing (69 mV before); the gain drop
+  there 0.56 dB on the extracted core, and 0.62 dB at ff_162_85_l (the review saw 0.87 dB at
+  ff, 1.62 V, 85 C) (`signoff sim signoff/sweep.toml blocker --corner
+  fs_162_85_h,ff_162_85_l --samples 0`, the blocker bench of the run under Results).
+- **Precharged wake at sf, 1.98 V, 85 C** (3.70 us with RF at VDD): the native switches
+  leak from RF into the TIA inputs on the fast-NMOS corners at 85 C. An lvt PMOS clamp from
+  RF to VSS, gated by the keeper's level and active only while the part is on: at most
+  1.20 us with RF at VDD and 1.14 us at 0 V over the sweep; rows wake_rf0 and wake_rfvdd
+  at every corner.
+- **LO phases overlapping at ff, 1.98 V, -40 C** (-1.5 ps where the switches conduct,
+  at that crossing's own V_CM): the buffers now interlock the phases (Blocks): gap at
+  least 41.1 ps where the switches conduct, at every crossing; rows lo_gap (every corner)
+  and lo_gap_mismatch (20 samples at ff_hot).
+
+The crossings that decide something are corners of `signoff/crossings.toml`, which CI
+runs with their short benches (the locked corners stay in `signoff/pudrx.toml`): the
+swing room and the rail headroom at fs_162_85_h and sf_162_m40_h, the rail headroom also
+at ss_162_m40_l, the wake and the precharged wake at ff_198_m40_h, the precharged wake at
+sf_198_85_l, and the LO gap at ff_198_m40_h.
 
 ### Equations against benches (design review F3)
 
 C_BB is 51 to 58 pF per node, so 4 (R_s + R_sw) C_BB is about 12 ns, five LO periods,
-and the baseband nodes average. The plan's equations (`scripts/budget.py`, with A and
-R_F from the TIA's unit bench and R_sw from the gain bench) against the benches at tt:
+and the baseband nodes average. The plan's equations (`scripts/budget.py`) with A, R_F
+and R_sw of the extracted core at tt (dcstack bench in the sweep above: A = 22.01,
+Z_in = 250.5 ohm, so R_F = Z_in (1 + A) = 5.764 kohm; R_sw = 8.158 ohm), against the
+benches at tt in the run under Results:
 
 | Quantity | Equations | Bench (tt, 433 MHz) | Difference |
 |---|---|---|---|
-| Conversion gain | 32.20 dB | 31.80 dB (gain) | 0.40 dB |
-| Z_in at the RF pin, with the bench's 0.5 pF pad | 48.2 - j3.2 ohm | 49.7 - j10.9 ohm (s11) | 7.9 ohm |
+| Conversion gain | 32.27 dB | 31.57 dB (gain) | 0.70 dB |
+| Z_in at the RF pin, with the bench's 0.5 pF pad | 47.5 - j3.1 ohm | 55.8 - j19.8 ohm (s11) | 18.7 ohm |
 
-Inputs: A = 21.6 and R_F = 5.78 kohm (`signoff sim signoff/unit_tia.toml tia_op
---corner tt`: A = 21.59 and Z_in = R_F / (1 + A) = 255.5 ohm, so R_F = 5.77 kohm),
-R_sw = 8.15 ohm (gain bench, run above): `python3 scripts/budget.py --a 21.6 --rf 5780
---rsw 8.145`. The equations leave out the switches' own capacitance at the RF node; the
-remaining difference is mostly reactance (-7.7 ohm), of the sign such a capacitance
-gives. That capacitance was not extracted or simulated on its own.
+`python3 scripts/budget.py --a 22.01 --rf 5764 --rsw 8.158`. The gain agrees within
+1 dB; Z_in does not agree within the review's 10 ohm. In parallel form the bench's Z_in
+is 62.9 ohm with 2.08 pF, of which the pad is 0.5 pF; the equations hold no other
+capacitance at the RF node, where the extraction puts 365 fF of wiring beside the four
+switches' junctions, and they assume each switch on for a quarter period, where the
+interlocked LO buffers leave it on for about 20 % at VDD/2 (Blocks). Neither term has
+been put into the equations or measured on its own, so which of them makes the 18.7 ohm
+is not shown. This stands in `signoff/pending` (f3_zin).
 
 ### Loops
 
 The TIA's differential loop is opened at its feedback pins by a Tian probe in the loop
-bench (row tia_phase_margin); the same bench drives the probes in common mode
-(`pm_cm_deg`). The replica loop's margin (78.5 to 83.7 deg over the four corners,
-`signoff sim signoff/unit_bias.toml bias_loop --corner C`) and the CMFB loop's (loop gain
--0.9 to +3.6 dB, 127 deg or more where it crosses 0 dB, `signoff sim
-signoff/unit_tia.toml tia_loop --corner C`) come from the unit benches, which break
-those loops inside the blocks and so run on the schematic only.
+bench on the extracted core (row tia_phase_margin, and the core's own row in
+`signoff/core.toml`); the same bench drives the probes in common mode (`pm_cm_deg`). The
+replica loop's margin (79 to 84 deg over the four corners, `signoff sim
+signoff/unit_bias.toml bias_loop --corner C`) and the CMFB loop's (6.8 to 10.6 dB of DC
+loop gain, 79 to 90 deg, `signoff sim signoff/unit_tia.toml tia_loop --corner C`) come
+from the unit benches, which break those loops inside the blocks and so run on the
+schematic only.
+
+### Simulation cost and settling
+
+The gain, blocker and s11 benches simulate the whole receiver with the LO running at
+433 MHz: the LO buffers' edges hold ngspice's step near 15 ps, and each microsecond of
+such a transient takes about 350,000 Newton iterations, about 6 minutes on one core of
+the machine that ran the CI run under Results. The settling before each bench's window
+is the shortest that its figure allows: each figure after 0.5 us and after 0.25 us of
+settling (`signoff sim` at the corner, ngspice's default step control, with the Sparse
+solver that the benches used before KLU; KLU moved the gain 0.02 dB and S11 0.05 dB):
+
+| Bench | Window | Settling used | Figure after 0.5 / 0.25 us |
+|---|---|---|---|
+| gain | 100 LO cycles | 0.5 us | conversion gain at tt 31.60 / 31.23 dB (-0.37 dB) |
+| blocker | 100 LO cycles (the specification's) | 0.25 us | gain drop at tt 0.236 / 0.227 dB; at ff_hot, the corner nearest the limit, 0.602 / 0.562 dB (0.04 dB low, against 0.4 dB of margin) |
+| s11 | 20 LO cycles | 0.5 us | S11 at tt, 433 MHz, -14.29 / -15.28 dB (1.0 dB) |
+| power | 100 LO cycles | 0.25 us | active power at tt 0.004 mW apart (on the schematic, before the core was drawn) |
+
+The blocker's drop is a difference of two gains that settle alike, so it needs less
+settling than the gain itself. Looser step control was tried and withdrawn: at a charge
+tolerance of 1e-13 C the runs took 41 % fewer iterations but the blocker's drop at
+ss_hot read 0.65 dB against 0.21 dB and S11 at tt moved 1.6 dB (design notes).
+
+The budget of `.ci/run` as count x cost, from the CI run under Results
+(`python3 scripts/run_times.py build/signoff/pudrx build/signoff/crossings
+build/signoff/core` on its clone: each run's wall time with 8 runs sharing 8 cores, one
+ngspice thread each):
+
+| Configuration | Bench | Runs | Run at tt (min) | All runs (core-min) |
+|---|---|---|---|---|
+| pudrx | blocker | 9 | 11.8 | 102.6 |
+| pudrx | gain | 4 | 9.1 | 34.6 |
+| pudrx | logap | 24 | 0.3 | 10.8 |
+| pudrx | loop | 4 | 0.1 | 0.2 |
+| pudrx | noise | 4 | 0.1 | 0.5 |
+| pudrx | pdcurrent | 1 | - | 0.1 |
+| pudrx | power | 1 | 3.2 | 3.2 |
+| pudrx | trim (command bench) | 80 | 0.1 | 7.2 |
+| pudrx | s11 | 12 | 6.0 | 77.4 |
+| pudrx | startup | 24 | 0.1 | 3.1 |
+| pudrx | wake | 24 | 0.1 | 3.9 |
+| pudrx | wake_rf0 | 4 | 0.2 | 0.7 |
+| pudrx | wake_rfvdd | 4 | 0.2 | 0.7 |
+| crossings | dcstack | 3 | - | 0.6 |
+| crossings | logap | 1 | - | 0.5 |
+| crossings | wake | 1 | - | 0.3 |
+| crossings | wake_rfvdd | 2 | - | 0.4 |
+| core | loop | 4 | 0.9 | 4.0 |
+
+The table's runs add up to 251 core-minutes of wall time (244 that the script reads and
+the trim bench's 7 from its run folders' file times). `time` printed 258 core-minutes of
+user time for the whole `.ci/run`, which also holds the planted faults' reruns (F4's
+short S11 run, F6's power-down current and F8's start-ups, each after its own
+extraction) and the layout, DRC, LVS and extraction. That is 58 core-minutes (29 %)
+over the 200 the review aims at. The rows that cost it are those with the LO running:
+blocker_gain_drop at four corners and blocker_gain_drop_mismatch over five samples (36
+transients of 0.48 us, 103 core-minutes), the stretch row s11 at four corners and three
+LO frequencies (24 transients of 0.55 us, 77) and conv_gain (8 transients of 0.73 us,
+35). Cutting them further would take a shorter settling than the table above allows or
+looser step control, which moved figures by up to 0.44 dB (design notes). On 8 cores
+the run took 45 minutes; on 2 cores of this speed it would take about 130 minutes, more
+than CI's 120.
 
 ## Documents
 
-- `docs/design-notes.md`: every design failure met, with its cause and fix.
-- `docs/review.md`: the design review's findings F1 to F8, the test or run that covers
+- `doc/design-notes.md`: every design failure met, with its cause and fix.
+- `doc/review.md`: the design review's findings F1 to F8, the test or run that covers
   each, and its status; `doc/design_review.rst`: the cases of the second review.
+- `doc/pudrx_core.png`: the drawn core (`make layout-png`).
 - `spec/table.md`, `spec/values.csv`: written by `signoff run` (the run under Results).
