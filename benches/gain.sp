@@ -9,7 +9,8 @@
 .include stimulus.inc
 .include trim_search.inc
 * ngspice's default step control, with the KLU solver (the same equations; at tt the gain
-* moved by -0.02 dB and S11 by 0.05 dB against Sparse 1.3, for about a tenth less time).
+* moved by -0.02 dB and S11 by 0.05 dB against Sparse 1.3, for about a tenth less time;
+* over the corners the gains moved at most 0.06 dB and S11 up to 0.6 dB, at ss_cold).
 * A charge tolerance of 1e-13 C took 41 % fewer iterations but moved the blocker's gain
 * drop at ss_hot from 0.21 to 0.65 dB and S11 at tt by 1.6 dB (design notes).
 .options klu

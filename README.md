@@ -349,7 +349,8 @@ such a transient takes about 350,000 Newton iterations, about 6 minutes on one c
 the machine that ran the CI run under Results. The settling before each bench's window
 is the shortest that its figure allows: each figure after 0.5 us and after 0.25 us of
 settling (`signoff sim` at the corner, ngspice's default step control, with the Sparse
-solver that the benches used before KLU; KLU moved the gain 0.02 dB and S11 0.05 dB):
+solver that the benches used before KLU; between the two solvers the gains moved at most
+0.06 dB and S11 up to 0.6 dB over the corners, which is the S11 figure's numerical scatter):
 
 | Bench | Window | Settling used | Figure after 0.5 / 0.25 us |
 |---|---|---|---|

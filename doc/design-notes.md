@@ -103,8 +103,11 @@ benches live in `benches/unit/` with their configurations `signoff/unit_*.toml`.
   -0.21 dB at ff_hot), device bypass (differential output -2.3 %), Gear integration
   (40 % more iterations). The LO benches keep the default tolerances and take the KLU
   solver (gain -0.02 dB and S11 +0.05 dB at tt against Sparse 1.3, in signoff's mode;
-  about 10 % less time in plain ngspice), and the budget stays over the 200 core-minutes
-  the review aims at (README: Simulation cost).
+  over the corners of the two clean-clone runs, 61fa56d with Sparse and f49f137 with KLU,
+  the gains moved at most 0.06 dB, the blocker's drop at most 0.02 dB and S11 up to
+  0.6 dB, at ss_cold, 433 MHz: the S11 figure carries that much numerical scatter; the
+  user time fell from 265 to 258 core-minutes), and the budget stays over the 200
+  core-minutes the review aims at (README: Simulation cost).
 - **Smooth bench clocks gave wrong averages.** Tanh-edged clocks with no breakpoints took a
   third fewer time points, but at ngspice's default trtol the averaged differential output
   wandered by +-2.5 % (+-0.2 dB) over microseconds, and the blocker's gain drop at ff_hot
