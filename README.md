@@ -36,7 +36,8 @@ HOME on a clean clone of commit f49f137, on this project's 8-core machine:
 45 minutes, 258 core-minutes of user time, verdicts SIGNOFF PASS for the drawn
 core, SIGNOFF PASS for the crossed corners and SIGNOFF OPEN for the receiver (every
 failure on the pending list: the model's row model_gain, not built). `spec/` holds the
-receiver run's table and values (written by signoff, copied by `make spec`).
+receiver run's table and values (written by signoff, copied by `make spec`). The commits
+after f49f137 change documentation, comments and the pending list's wording only.
 
 The core (mixer, I TIA, bias) simulates from its extraction in every receiver bench; the
 Q TIA, the LO buffers and the trim DAC, which are not drawn, from their schematics.
