@@ -4,8 +4,8 @@
 * and once with the blocker; 100 LO cycles are 5 blocker beat periods, so the average holds
 * no blocker term. gain_drop_db = CG without - CG with. The window starts after 0.25 us:
 * both gains settle alike, so their difference needs less settling than the gain itself
-* (the drop after 0.5 / 0.25 us: 0.236 / 0.227 dB at tt, 0.602 / 0.562 dB at ff_hot, the
-* corner nearest the limit: 0.04 dB low there against 0.4 dB of margin; README:
+* (the drop after 0.5 / 0.25 us, Sparse solver: 0.236 / 0.227 dB at tt, 0.602 / 0.562 dB at
+* ff_hot, the corner nearest the limit: 0.04 dB low there against 0.4 dB of margin; README:
 * Simulation cost).
 .include dut.inc
 .include stimulus.inc

@@ -140,7 +140,8 @@ every part of the specification not built yet; CI prints it. Now it holds: the
 real-number SystemVerilog model with its bench (the row model_gain, and the stretch row
 nf_blocker, printed as not measured), the datasheet, and design review F3's Z_in
 comparison (f3_zin: the equations and the s11 bench 18.7 ohm apart at tt, against 10
-ohm; Equations against benches, below).
+ohm; Equations against benches, below), and the simulation budget (ci_budget: `.ci/run` used 258
+core-minutes against 200; Simulation cost and settling, below).
 
 ## Design
 
@@ -148,7 +149,7 @@ ohm; Equations against benches, below).
 
 | Block | File | What it is |
 |---|---|---|
-| LO buffers | `circuits/pudrx_lobuf.spice` | per phase a NAND3 (two bench clocks and PD_B) that arms the phase, and an interlock: phase k+1's final PMOS may turn on only once phase k's NMOS switch gate has fallen (a sense inverter on LOk feeds the NAND that drives it), so the gap between phases where the switches conduct is a sum of delays, not a difference of skews; split-gate final stages for LOk and LOkB; standard-threshold devices, PMOS off in power-down at L = 0.17 to 0.18 um for leakage |
+| LO buffers | `circuits/pudrx_lobuf.spice` | per phase a NAND3 (two bench clocks and PD_B) that arms the phase, and an interlock: phase k+1's final PMOS may turn on only once phase k's NMOS switch gate has fallen (a sense inverter on LOk feeds the NAND that drives it), so the gap between phases where the switches conduct is a sum of delays, not a difference of skews; split-gate final stages for LOk and LOkB; standard-threshold devices, PMOS off in power-down at L = 0.16 to 0.18 um for leakage |
 | Mixer | `circuits/pudrx_mixer.spice` | four transmission gates: native NMOS (nfet_03v3_nvt, 240 um, L = 0.5 um: its overdrive is V_LO - V_CM at every corner) and a 50 um lvt PMOS |
 | TIA | `circuits/pudrx_tia.spice` | two halves (native follower, 10 units, into an lvt inverter; R_F 5.78 kohm at tt, C_F 29.1 pF MIM, C_BB 51 to 58 pF accumulation MOS), one PMOS rail source feeding both inverters' shared rail VDDT, a resistive CMFB that holds the output CM at VDDT/2 (a divider on the TIA's own rail) by steering a fixed tail into R_F, and power-down switches (F6) that also open the divider |
 | Bias | `circuits/pudrx_bias.spice` | PTAT plus CTAT reference (V_BE/R_C + dV_BE/R_P, sky130 PNPs 1:8, res_high_po) with a start-up that senses the PNP branch (F8); the VBN diode (4 units at 4 x I_ref); the replica half at 1:10 and its op-amp loop, which holds VBP where one rail-source unit carries I_ref at the replica's rail voltage (F2); the keeper that holds RF and VKEEP near the input CM in power-down (F7), and the RF clamp to VSS, active only while the part is on |

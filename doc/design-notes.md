@@ -108,6 +108,14 @@ benches live in `benches/unit/` with their configurations `signoff/unit_*.toml`.
   0.6 dB, at ss_cold, 433 MHz: the S11 figure carries that much numerical scatter; the
   user time fell from 265 to 258 core-minutes), and the budget stays over the 200
   core-minutes the review aims at (README: Simulation cost).
+- **Design review F3's Z_in comparison fails on the extracted core.** The plan's equations
+  give 47.5 - j3.1 ohm at the RF pin at tt (with the pad), the s11 bench 55.8 - j19.8 ohm:
+  18.7 ohm apart against 10 (on the schematic with the first cut's LO buffers it was
+  7.9 ohm). The conversion gain still agrees within 0.70 dB. In parallel form the bench
+  reads 62.9 ohm with 2.08 pF; the equations leave out the RF node's own capacitance (the
+  extraction's 365 fF of wiring and the switches' junctions) and the interlocked buffers'
+  shorter conduction window (about 20 % of the period at VDD/2 against 25 %). Which of
+  the two makes the difference has not been measured. Not fixed: pending as f3_zin.
 - **Smooth bench clocks gave wrong averages.** Tanh-edged clocks with no breakpoints took a
   third fewer time points, but at ngspice's default trtol the averaged differential output
   wandered by +-2.5 % (+-0.2 dB) over microseconds, and the blocker's gain drop at ff_hot
