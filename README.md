@@ -37,7 +37,9 @@ HOME on a clean clone of commit f49f137, on this project's 8-core machine:
 core, SIGNOFF PASS for the crossed corners and SIGNOFF OPEN for the receiver (every
 failure on the pending list: the model's row model_gain, not built). `spec/` holds the
 receiver run's table and values (written by signoff, copied by `make spec`). The commits
-after f49f137 change documentation, comments and the pending list's wording only.
+after f49f137 change documentation, comments and the pending list only; `.ci/run` on a
+clean clone of bcfa04f gave the same values to the last digit, in 40 minutes and 226
+core-minutes of user time, with the same three verdicts.
 
 The core (mixer, I TIA, bias) simulates from its extraction in every receiver bench; the
 Q TIA, the LO buffers and the trim DAC, which are not drawn, from their schematics.
@@ -140,7 +142,7 @@ every part of the specification not built yet; CI prints it. Now it holds: the
 real-number SystemVerilog model with its bench (the row model_gain, and the stretch row
 nf_blocker, printed as not measured), the datasheet, and design review F3's Z_in
 comparison (f3_zin: the equations and the s11 bench 18.7 ohm apart at tt, against 10
-ohm; Equations against benches, below), and the simulation budget (ci_budget: `.ci/run` used 258
+ohm; Equations against benches, below), and the simulation budget (ci_budget: `.ci/run` used 226 to 258
 core-minutes against 200; Simulation cost and settling, below).
 
 ## Design
