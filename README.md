@@ -405,8 +405,8 @@ transients of 0.48 us, 103 core-minutes), the stretch row s11 at four corners an
 LO frequencies (24 transients of 0.55 us, 77) and conv_gain (8 transients of 0.73 us,
 35). Cutting them further would take a shorter settling than the table above allows or
 looser step control, which moved figures by up to 0.44 dB (design notes). On 8 cores
-the run took 45 minutes; on 2 cores of this speed it would take about 130 minutes, more
-than CI's 120.
+the run took 45 minutes (40 in the run of bcfa04f); on 2 cores of this speed it would take
+about 115 to 130 minutes, near or over CI's 120.
 
 ## Documents
 
