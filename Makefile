@@ -9,18 +9,25 @@
 #   make lvs             DRC (KLayout, Magic) and LVS (netgen) of the core, through signoff
 #   make pex             the core extracted, and its row (TIA loop margin) at every corner
 #   make layout-png      the core's picture, doc/pudrx_core.png
-#   make model-check datasheet   not built yet (they say so and fail)
+#   make model-params    the model's parameters at each corner from quick transistor runs of
+#                        the blocks (bench modelparams): model/params/CORNER.txt
+#   make model-check     the model's own runs at each corner from model/params: 1 MHz IF
+#                        response, blocker sweep and B1dB, filtering profile, noise figure
+#   make curves          the transistor runs behind the datasheet's curves (outside CI)
+#   make datasheet       doc/datasheet.md and its plots from the last runs
 SHELL := /bin/bash
+comma := ,
+space := $(subst ,, )
 CONFIG := signoff/pudrx.toml
 SIM := signoff sim $(CONFIG)
 LO ?= 433MHz
 CODE ?=
 
-.PHONY: typ trim corners test spec layout layout-block lvs pex pex-netlist layout-png s11-check model-check datasheet help
+.PHONY: typ trim corners test spec layout layout-block lvs pex pex-netlist layout-png s11-check model-params model-check curves datasheet help
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 help:
-	@sed -n '3,13p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,17p' Makefile | sed 's/^# \{0,1\}//'
 
 typ:
 	@if ! [[ "$(LO)" =~ ^[0-9]+(\.[0-9]+)?MHz$$ ]]; then \
@@ -95,5 +102,40 @@ pex: pex-netlist
 layout-png: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/pudrx_core.gds -rd png=doc/pudrx_core.png
 
-model-check datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+# The model's parameters at the four corners (scripts/model.py --params-only through
+# signoff, on the extracted core), copied into model/params/ (generated files, committed).
+CORNERS := tt ss_cold ss_hot ff_hot
+model-params: pex-netlist
+	signoff sim $(CONFIG) modelparams --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/signoff/modelparams
+	@mkdir -p model/params
+	@for c in $(CORNERS); do \
+	  f=build/signoff/modelparams/spec/modelparams/$$c/model_params.txt; \
+	  test -s $$f || { echo "make model-params: $$f missing" >&2; exit 1; }; \
+	  cp $$f model/params/$$c.txt; done
+	@echo "make model-params: wrote model/params/{$(subst $(space),$(comma),$(CORNERS))}.txt"
+
+# The model's own runs at each corner (Icarus Verilog; scripts/model_run.py), into
+# build/model/CORNER/: figures.txt, blocker_sweep.csv, profile.csv.
+model-check:
+	@for c in $(CORNERS); do \
+	  test -s model/params/$$c.txt || { echo "make model-check: model/params/$$c.txt missing (make model-params)" >&2; exit 1; }; \
+	  echo "== model at $$c (model/params/$$c.txt)"; \
+	  $(REC) python3 scripts/model_run.py --params model/params/$$c.txt --out build/model/$$c || exit 1; \
+	done
+
+# The transistor runs behind the datasheet's curves, at tt (the blocker also at ff_hot) on
+# the extracted core, outside CI; each through `scripts/datasheet.py record`, which writes
+# its command and commit into the run's folder. About 45 minutes on 3 cores.
+REC := python3 scripts/datasheet.py record --
+curves: pex-netlist
+	$(REC) $(SIM) gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo
+	$(REC) $(SIM) blocker --corner tt --at blk_dbm=-3,-1,1,3 --samples 0 -j 3 --out build/signoff/b1db_tt
+	$(REC) $(SIM) blocker --corner ff_hot --at blk_dbm=-5,-4,-3,-1 --samples 0 -j 3 --out build/signoff/b1db_ff
+	$(REC) $(SIM) noise --corner tt --at f_if=1e4,2e4,5e4,1e5,2e5,5e5,1e6,2e6,5e6,1e7,2e7 -j 3 --out build/signoff/ds_nf
+	$(REC) $(SIM) wakewave --corner tt --out build/signoff/ds_wake
+	seq 0 15 | xargs -P 3 -I{} env PUDRX_TRIM_CODE={} $(REC) $(SIM) trimcode --corner tt --out build/signoff/ds_trim_{}
+
+# doc/datasheet.md and doc/datasheet/*.png from the last runs: spec/ (the last sign-off
+# run), the curve runs (make curves) and the model's runs (make model-check).
+datasheet:
+	python3 scripts/datasheet.py

@@ -18,12 +18,15 @@
 .param t_settle = 0.5u
 .param ip_dc = 0 in_dc = 0 qp_dc = 0 qn_dc = 0
 .param rf_dbm = -40 rf_on = 1 rf_ph = 0
-.param blk_dbm = -6 blk_on = 0 f_boff = 21.65e6
+.param blk_dbm = -6
+.param blk_on = 0 f_boff = 21.65e6
 .param pre_on = 0 v_pre = 0
 .param rsw_ac = 0
 * source EMF amplitudes: P_avail = V_s^2 / (8 R_s)
 .param vs_rf = {rf_on * sqrt(400 * pow(10, (rf_dbm - 30) / 10))}
-.param vs_blk = {blk_on * sqrt(400 * pow(10, (blk_dbm - 30) / 10))}
+* the blocker level, by name, so that a sweep (signoff sim --at blk_dbm=...) can set it
+.param p_blk_dbm = {blk_dbm}
+.param vs_blk = {blk_on * sqrt(400 * pow(10, (p_blk_dbm - 30) / 10))}
 .param ph_rf = {rf_ph + 90 - 360 * f_lo * (t_lo / 8 + t_buf)}
 vvsrf VSRF 0 {vs_rf}
 vtset TSET 0 {t_settle}

@@ -20,10 +20,10 @@ It exits non-zero when ngspice fails or a figure is missing.
 """
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 I_NOM = 208 * 18e-6     # TIA pair quiescent current: 208 units of I_ref = 18 uA (circuits/pudrx_tia.spice)
@@ -36,18 +36,7 @@ def fail(msg):
 
 
 def deck(body):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set (run through signoff)")
-    return "\n".join([
-        "* pudrx trim bench (scripts/trim.py)",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/circuits/pudrx.spice",
-        f".include {ROOT}/benches/stimulus.inc",
-        body,
-        ".end", ""])
+    return spice.receiver("pudrx trim bench (scripts/trim.py)", body, "trim.py")
 
 
 QUIESCENT = """\
@@ -89,23 +78,9 @@ echo "trim_code = {code}"
 
 
 def run(text):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / "trim.sp"
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "trim.sp"
     path.write_text(text)
-    proc = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
-                          capture_output=True, text=True)
-    (folder / "trim.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        fail(f"ngspice exited {proc.returncode}; see {folder / 'trim.log'}")
-    if re.search(r"^\s*(Error|ERROR)\b", proc.stdout + proc.stderr, re.M):
-        fail(f"ngspice reported an error; see {folder / 'trim.log'}")
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", proc.stdout, re.M):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            fail(f"unparsed figure line: {name} = {value}")
-    return figures
+    return spice.run(path, "trim.py")
 
 
 def main():

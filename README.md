@@ -108,7 +108,11 @@ plainly if one is missing):
 - ngspice 45, and the SKY130 kit under `$PDK_ROOT` (sky130A: the `libs.tech/combined`
   models and Magic's device generators).
 - Magic 8.3, netgen 1.5 and KLayout 0.30 (layout, LVS, DRC, the layout picture).
-- Python 3 (standard library only) and GNU make.
+- Verilator 5 (the real-number model, built by `scripts/model_run.py`; Icarus Verilog 13
+  runs the same sources as a cross-check, `--sim icarus`).
+- Python 3 and GNU make; the scripts use the standard library only, but for
+  `scripts/datasheet.py`, which plots with matplotlib 3.11 (from PyPI; `.ci/run` installs
+  it).
 
 ## Make targets
 
@@ -126,7 +130,10 @@ plainly if one is missing):
 | `make layout-png` | the core's picture, `doc/pudrx_core.png` |
 | `make layout-block BLOCK=pudrx_tia` | one drawn block alone (mixer, TIA or bias), for `signoff run signoff/blocks.toml --only drc,lvs` |
 | `make s11-check` | the short S11 run at tt; fails printing "S11 undefined" where the tone is off (design review F4) |
-| `make model-check`, `make datasheet` | not built yet: they say so and exit non-zero |
+| `make model-params` | the model's parameters at the four corners from quick transistor runs of the blocks (bench modelparams on the extracted core), written to `model/params/CORNER.txt` (generated, committed) |
+| `make model-check` | the model's own runs at the four corners from `model/params/`: 1 MHz IF response, conversion gain, blocker sweep with B1dB, filtering profile, noise figure with and without a 0 dBm blocker; figures and curves in `build/model/CORNER/` |
+| `make curves` | the transistor runs behind the datasheet's curves, outside CI (about 45 minutes on 3 cores) |
+| `make datasheet` | `doc/datasheet.md` and its plots `doc/datasheet/*.png` from the last runs (`spec/`, `make curves`, `make model-check`) |
 
 A bad argument (`LO=fast`, `LO=0MHz`, `CODE=16`, `BLOCK=x`) is refused with a message
 and exit status 2, and nothing is run. While designing, one bench runs at one corner with
@@ -138,12 +145,11 @@ at the 41 crossed corners (below).
 ## Pending
 
 `signoff/pending` lists every figure not yet met, with its worst figure and reason, and
-every part of the specification not built yet; CI prints it. Now it holds: the
-real-number SystemVerilog model with its bench (the row model_gain, and the stretch row
-nf_blocker, printed as not measured), the datasheet, and design review F3's Z_in
-comparison (f3_zin: the equations and the s11 bench 18.7 ohm apart at tt, against 10
-ohm; Equations against benches, below), and the simulation budget (ci_budget: `.ci/run` used 226 to 258
-core-minutes against 200; Simulation cost and settling, below).
+every part of the specification not built yet; CI prints it. Now it holds design review
+F3's Z_in comparison (f3_zin: the equations and the s11 bench 18.7 ohm apart at tt, against
+10 ohm; Equations against benches, below) and the simulation budget (ci_budget: `.ci/run`
+uses more than the 200 core-minutes aimed at; Simulation cost and settling, below). Every
+row, cell, bench and fault of the specification is built.
 
 ## Design
 
@@ -334,6 +340,105 @@ interlocked LO buffers leave it on for about 20 % at VDD/2 (Blocks). Neither ter
 been put into the equations or measured on its own, so which of them makes the 18.7 ohm
 is not shown. This stands in `signoff/pending` (f3_zin).
 
+### The real-number model (model/pudrx.sv)
+
+`model/pudrx.sv` is the receiver as real-number SystemVerilog, one section a block,
+written as the architecture's equations with the transistors' own parameters:
+
+- **Mixer**, its baseband equivalent: path k (BI_P, BQ_P, BI_N, BQ_N) sees
+  V_th,k = K_V Re{env e^(-j k pi/2)} through R_th = (R_s + R_sw) / d, env the complex
+  envelope of the source's EMF about f_LO; the plan's 4-phase figures are d = 1/4 and
+  K_V = 2 sqrt2 / pi = 0.900.
+- **TIA half**, its two-port: C_BB at the input, R_F || C_F from the output, the amplifier
+  a transconductance A0 G_O with a pole f_g into the output's G_O and C_O; the
+  inverter's swing limit as an output conductance that rises near the rails, so that the
+  static transfer is L(u) = u / (1 + |u/V|^P)^(1/P) above and below V_CM.
+- **Noise**: seeded Gaussian sources, white: R_th's source part at 290 K and switch part,
+  R_F, and the amplifier's input-referred E_N (all the TIA's noise but R_F's, from .noise).
+- **Pins**: RF as the complex envelope (`rf_re`, `rf_im`), PD (outputs held at V_CM and
+  the states reset; after release the outputs stay held for T_WAKE, the transistors'
+  wake-up time), TRIM (the TIA pair's current 208 I_core (0.70 + 0.04 code); the gain
+  parameters are the trimmed corner's), the four baseband outputs.
+
+It runs under Verilator (`--binary --timing`): Icarus Verilog runs the same sources to the
+same printed figures on the short tests, but took 55 s for the blocker sweep against 0.5 s,
+and the noise runs' 2 ms records would take over an hour under it. The step is 0.5 ns
+(BDF2): at 0.25 ns the figures moved at most 0.012 dB.
+
+**Parameters, from quick transistor runs of the blocks** (`scripts/model.py`, bench
+`modelparams`; `make model-params` writes `model/params/CORNER.txt`), never from the
+conversion gain or gain drop that the model is compared with. At each corner, after the
+trim search: R_sw as the gain bench measures it; the mixer with the LO running and its
+four baseband nodes held at their V_CM (a differential offset gives R_th, hence d; the
+-40 dBm tone gives K_V); the I and Q TIAs' two-ports from AC currents into their inputs
+and then their outputs, 10 kHz to 1 GHz; the amplifier's DC transfer from a sweep of
+input current (V and P on each side, fitted where the incremental gain falls from 98 % to
+20 %); .noise with the noise bench's source for E_N; the wake bench's measurement for
+T_WAKE. At the run of `make model-params` recorded in each file's first line:
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| R_sw (ohm) | 8.16 | 8.28 | 11.95 | 8.37 |
+| R_th = (R_s + R_sw) / d (ohm) | 250.9 | 286.6 | 297.9 | 241.7 |
+| effective duty d | 0.232 | 0.203 | 0.208 | 0.242 |
+| K_V = V_th / V_s | 0.886 | 0.899 | 0.909 | 0.884 |
+| A0 = g_m / G_O (I TIA half) | 26.25 | 29.34 | 25.81 | 22.86 |
+| G_O (mS) | 0.938 | 0.952 | 0.826 | 0.943 |
+| C_O (pF), I / Q | 2.37 / 1.70 | 2.45 / 1.76 | 2.44 / 1.76 | 2.30 / 1.65 |
+| f_g (MHz), I / Q | 667 / 886 | 703 / 949 | 508 / 614 | 601 / 773 |
+| R_F (kohm) | 5.782 | 6.350 | 6.740 | 5.132 |
+| C_F (pF), I / Q | 30.51 / 29.09 | 34.06 / 32.64 | 34.06 / 32.64 | 27.15 / 25.73 |
+| C_BB (pF), I / Q | 57.8 / 56.1 | 60.4 / 58.6 | 56.8 / 55.0 | 54.4 / 52.7 |
+| V_up, P_up (V, -) | 0.667, 3.95 | 0.742, 5.30 | 0.635, 3.65 | 0.620, 3.15 |
+| V_dn, P_dn (V, -) | 0.673, 2.85 | 0.782, 3.50 | 0.646, 2.55 | 0.580, 2.30 |
+| E_N (nV/rtHz) | 2.06 | 1.85 | 2.46 | 2.29 |
+| T_WAKE (us) | 0.610 | 0.799 | 0.903 | 0.513 |
+| trim code | 8 | 11 | 11 | 4 |
+
+The I TIA is the drawn core's extraction and the Q TIA its schematic: C_F reads 4.6 %
+higher in the extraction (Layout of the core), which the model turns into the I/Q phase of
+-88.6 deg and the 0.1 dB imbalance below.
+
+**The model's own runs** (`make model-check`, from `model/params/`):
+
+| Model run | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| conversion gain, tone at f_LO (dB) | 31.83 | 32.34 | 31.91 | 30.72 |
+| gain at 1 MHz IF, I / Q (dB) | 30.18 / 30.31 | 29.90 / 30.06 | 29.42 / 29.58 | 29.62 / 29.73 |
+| I/Q phase at 1 MHz IF (deg) | -88.64 | -88.70 | -88.66 | -88.64 |
+| -3 dB bandwidth (MHz) | 1.46 | 1.15 | 1.13 | 1.86 |
+| gain at 21.65 MHz against 1 MHz (dB) | -21.8 | -23.1 | -23.2 | -20.4 |
+| gain drop, -6 dBm blocker (dB) | 0.055 | 0.006 | 0.050 | 0.232 |
+| B1dB, blocker at 21.65 MHz (dBm) | 1.4 | 5.1 | 2.7 | -1.6 |
+| NF at 1 MHz (dB) | 4.94 | 4.13 | 5.75 | 5.65 |
+| NF at 1 MHz, 0 dBm blocker (dB; stretch row nf_blocker) | 4.94 | 4.14 | 5.75 | 5.65 |
+
+**Model against transistors.** The model bench (`scripts/model.py`, row model_gain at
+every corner) measures the parameters, runs the transistors' conversion gain as the gain
+bench does (`benches/gain.inc`) and the model's gain test, and prints
+gain_error_db = |CG model - CG transistors| and nf_blocker_db. Its figures are under
+Results (MODEL_RESULTS).
+
+B1dB, the blocker level at 21.65 MHz offset that drops the gain by 1 dB, from the model
+and from a transistor blocker sweep outside CI (`make curves`: the blocker bench with
+`--at blk_dbm=...`, linear between the two levels that bracket 1 dB):
+
+| Corner | Transistors: drop at -6 / -5 / -4 / -3 / -1 / +1 / +3 dBm | B1dB, transistors | B1dB, model | Apart |
+|---|---|---|---|---|
+| tt | 0.221 / - / - / 0.494 / 0.947 / 2.015 / 5.066 dB | -0.9 dBm | +1.4 dBm | 2.3 dB |
+| ff_hot | 0.565 / 0.744 / 1.036 / 1.466 / 3.270 / - / - dB | -4.1 dBm | -1.6 dBm | 2.5 dB |
+
+The model compresses 2.3 to 2.5 dB later than the transistors (its drop at -6 dBm is
+0.06 against 0.22 dB at tt and 0.23 against 0.57 dB at ff_hot), so its nf_blocker figure
+is optimistic: with the 0 dBm blocker the model's NF stays within 0.02 dB of its NF
+without, where the transistors at 0 dBm are past their B1dB at both corners. The model has no common-mode
+path and no even-order term; a DC sweep of the TIA half's output current against its
+input with the outputs held (tt, outside the benches) shows an even part of 0.84 mA at
++-100 mV of input, which rectifies the blocker onto a rail fed by a fixed current and
+onto the CMFB. That this is what compresses the transistors has not been shown (design
+notes). Nor does the model carry LO phase noise or the noise folded from the LO's
+harmonics beyond the spot figure's 0.91 dB.
+
 ### Loops
 
 The TIA's differential loop is opened at its feedback pins by a Tian probe in the loop
@@ -410,8 +515,12 @@ about 115 to 130 minutes, near or over CI's 120.
 
 ## Documents
 
+- [`doc/datasheet.md`](doc/datasheet.md): the datasheet (pins, operating conditions,
+  electrical characteristics, curves, application notes), generated by `make datasheet`
+  (`scripts/datasheet.py`) with its plots in `doc/datasheet/`.
 - `doc/design-notes.md`: every design failure met, with its cause and fix.
 - `doc/review.md`: the design review's findings F1 to F8, the test or run that covers
   each, and its status; `doc/design_review.rst`: the cases of the second review.
 - `doc/pudrx_core.png`: the drawn core (`make layout-png`).
 - `spec/table.md`, `spec/values.csv`: written by `signoff run` (the run under Results).
+- `model/params/CORNER.txt`: the model's parameters, generated by `make model-params`.

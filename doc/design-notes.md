@@ -306,3 +306,64 @@ benches live in `benches/unit/` with their configurations `signoff/unit_*.toml`.
   rail 0.9% low). Fix: standard-threshold pair: 38 to 46 dB, rail within 0.2%.
 - **Keeper off-centre after the follower moved to l=0.65** (-61 mV at ff_hot). Fix: six
   devices in its stack and a narrower native (w=1.2).
+
+## Model (model/pudrx.sv, scripts/model.py, the model bench)
+
+- **The plan's equations put the gain 1.15 dB above the transistors at ss_cold.** With A,
+  R_F and R_sw of the extracted core (dcstack bench), 20 log10(3.6 Z_T / R_th) gave 32.27,
+  33.26, 32.58 and 31.00 dB at tt, ss_cold, ss_hot and ff_hot against the gain bench's
+  31.57, 32.11, 31.63 and 30.49 dB: 0.70, 1.15, 0.95 and 0.51 dB, over the model row's
+  1 dB at ss_cold. Cause: the equations take each switch on for a quarter period; the
+  interlocked LO buffers leave it on for less, and the RF node's capacitance shares charge
+  between the phases. Fix: the model bench measures the mixer itself, with the LO running
+  and the four baseband nodes held at their V_CM: a differential offset on BI_P / BI_N
+  gives R_th (250.9 ohm at tt against 4 (R_s + R_sw) = 232.6 ohm: effective duty 0.232) and
+  the -40 dBm tone gives K_V = V_th / V_s (0.886 at tt against 0.900). The model's gain is
+  then 0.23 to 0.28 dB above the transistors at the four corners. Doubling the held run's
+  settling and window (10 + 20 to 30 + 40 LO cycles) moved R_th by 0.2 % and K_V by 0.24 %.
+- **A voltage amplifier with one pole misses the TIA above 30 MHz.** The in-place gain
+  -v_o / v_x of the TIA half, measured from 10 kHz to 1 GHz, falls as a pole at 4.6 MHz
+  but then tends to -1: above about 30 MHz the output follows the input through C_F, since
+  the inverter's output conductance (0.94 mS) is far below C_F's admittance there. At the
+  blocker's 21.65 MHz the gain is 1.5 at -100 deg where one pole gives 4.6 at -78 deg.
+  Fix: the amplifier is its measured two-port: transconductance A0 G_O with a pole f_g
+  (0.5 to 0.9 GHz) into the output's conductance G_O and capacitance C_O (1.6 to 2.4 pF),
+  all from AC currents into the TIA's inputs and then its outputs (Y_F = -Y_12, and so on).
+- **A tanh swing limit compressed far too early.** Fitted to the half-gain point of the
+  amplifier's DC transfer, a tanh keeps 74 % of the incremental gain at 0.3 V of output
+  excursion where the transistors keep 94 %. Fix: L(u) = u / (1 + |u/V|^P)^(1/P), V and P
+  fitted on each side (P 2.3 to 5.3 over the corners).
+- **Limiting the drive instead of the output took the blocker's drop to 8 dB.** The first
+  two-port model drove the output toward L(-A0 g), which caps the inverter's current at
+  G_O V (0.63 mA at tt); a -6 dBm blocker at 21.65 MHz moves the TIA input by about
+  70 mV, on which the transconductance carries about 1.7 mA (both estimated from the
+  two-port at tt), so the model's gain dropped 8.2 dB at -6 dBm. Fix: the
+  transconductance stays linear and the limit acts on the output, as a conductance that
+  rises near the rails (G_O N(y), N the inverse of L): 0.06 dB at -6 dBm at tt.
+- **The model's blocker compression stays 2.3 to 2.5 dB optimistic (open).** B1dB of the
+  model against the transistor sweep: +1.4 against -0.9 dBm at tt, -1.6 against -4.1 dBm
+  at ff_hot; the drop at -6 dBm 0.06 against 0.22 dB at tt, 0.23 against 0.57 dB at ff_hot.
+  The model has no common-mode path and no even-order term. A DC sweep of the TIA half's
+  output current against its input, the outputs held at V_CM (tt, outside the benches),
+  shows the odd part of the transconductance flat within 3 % out to +-100 mV of input
+  (the input swing near B1dB) and an even part of 0.84 mA at +-100 mV: the inverter
+  rectifies the blocker, and that rectified current lands on a rail fed by a fixed current
+  source and on the CMFB, which the model does not carry. That this is what compresses the
+  transistors has not been shown by a run. The README says how far apart the two are.
+- **Icarus Verilog was too slow for the noise runs.** The blocker sweep took 55 s under
+  vvp against 0.5 s under Verilator, and the 2 ms noise record would take over an hour.
+  Fix: Verilator (--binary --timing) runs the set; Icarus runs the same sources to the
+  same printed figures on the short tests and stays as a cross-check (--sim icarus).
+- **Verilator took 105 s to build 70 side-by-side instances.** Fix: the sweeps run as
+  power-down-separated segments on five instances: a 30 to 37 s build.
+- **The noise figure scattered with the seed.** With a 100 us record nf_db ranged over
+  5.1 to 6.7 dB across seeds (1/sqrt(B T)). Fix: a 2 ms record: standard deviation
+  0.08 dB over 8 seeds.
+- **Icarus ended a failed run with exit status 0.** A `case` on a string failed at run
+  time with "VVP ERROR"; fix: an if chain, and the runner scans every run's output for
+  errors.
+- **ngspice's control language in the model bench's decks.** `${name}` is not expanded,
+  `if` compares numbers and not strings, a vector made in one analysis is gone after the
+  next (the bench keeps such values in `set` variables), and a `foreach` list holding
+  "1e+06" stopped the loop: the bench unrolls its runs in Python and writes frequencies
+  as 1e6.
