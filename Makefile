@@ -114,13 +114,14 @@ model-params: pex-netlist
 	  cp $$f model/params/$$c.txt; done
 	@echo "make model-params: wrote model/params/{$(subst $(space),$(comma),$(CORNERS))}.txt"
 
-# The model's own runs at each corner (Icarus Verilog; scripts/model_run.py), into
-# build/model/CORNER/: figures.txt, blocker_sweep.csv, profile.csv.
+# The model's own runs at each corner (Verilator; scripts/model_run.py), printed with the
+# blocker sweep and the filtering profile as tables, and kept in build/model/CORNER/:
+# figures.txt, blocker_sweep.csv, profile.csv.
 model-check:
 	@for c in $(CORNERS); do \
 	  test -s model/params/$$c.txt || { echo "make model-check: model/params/$$c.txt missing (make model-params)" >&2; exit 1; }; \
 	  echo "== model at $$c (model/params/$$c.txt)"; \
-	  $(REC) python3 scripts/model_run.py --params model/params/$$c.txt --out build/model/$$c || exit 1; \
+	  $(REC) python3 scripts/model_run.py --params model/params/$$c.txt --out build/model/$$c --print-curves || exit 1; \
 	done
 
 # The transistor runs behind the datasheet's curves, at tt (the blocker also at ff_hot) on

@@ -4,7 +4,7 @@
 
     python3 scripts/model_run.py --params FILE --out DIR [--tests gain,if,blocker,profile,nf]
                                  [--dt SECONDS] [--seed N] [--nf-record SECONDS]
-                                 [--sim verilator|icarus]
+                                 [--sim verilator|icarus] [--print-curves]
 
 FILE holds the model's parameters, one `NAME = value` a line (SI units, `#` starts a
 comment); model/params_example.txt is a placeholder set. Each test is one simulator run
@@ -221,6 +221,9 @@ def main():
                     help="nf record length in seconds (default %(default)g)")
     ap.add_argument("--sim", choices=("verilator", "icarus"), default="verilator",
                     help="simulator (default verilator; icarus is far slower)")
+    ap.add_argument("--print-curves", action="store_true",
+                    help="also print the blocker sweep and the filtering profile as tables "
+                         "(make model-check)")
     args = ap.parse_args()
 
     tests = [t.strip() for t in args.tests.split(",") if t.strip()]
@@ -264,6 +267,19 @@ def main():
         f"record {args.nf_record:g} s",
     ]
     (out / "figures.txt").write_text("\n".join(head + lines) + "\n")
+    if args.print_curves:
+        for test in tests:
+            for name, _ in CURVES.get(test, ()):
+                print_curve(out / name)
+
+
+def print_curve(path):
+    """A curve's CSV as an aligned table, each line starting with '#' so that no
+    `name = value` reader takes it for a figure."""
+    rows = [ln.split(",") for ln in path.read_text().splitlines() if ln.strip()]
+    print(f"# {path.name}:")
+    for row in rows:
+        print("#   " + "  ".join(f"{c.strip():>14}" for c in row))
 
 
 if __name__ == "__main__":
