@@ -8,7 +8,10 @@ follower in front of an inverter (Nehal 2018, "Wideband Reconfigurable Blocker T
 Receiver for Cognitive Radio Applications", chapter 4) take the baseband current. A
 replica bias with a start-up and a 4-bit trim sets every TIA current. Every block is a
 hand-written SPICE subcircuit on the kit's transistors; the core (mixer, I TIA, bias)
-is drawn in Magic from the kit's device generators and signed off on its extraction.
+is drawn in Magic from the kit's device generators and signed off on its extraction. A
+real-number SystemVerilog model (`model/pudrx.sv`), its parameters measured on the blocks
+at each corner, carries gain, bandwidth, compression and noise; the datasheet is
+[`doc/datasheet.md`](doc/datasheet.md).
 
 ```
           VDDLO                          VDDA
@@ -32,14 +35,13 @@ project's own rows (`signoff/pudrx.toml`), worst over the four corners (tt 1.80 
 ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C) and, where the row says
 so, over fixed-seed mismatch samples; every receiver bench runs at the trim code chosen
 for its corner and sample. Figures from `.ci/run` (which runs `make test`) with an empty
-HOME on a clean clone of commit f49f137, on this project's 8-core machine:
-45 minutes, 258 core-minutes of user time, verdicts SIGNOFF PASS for the drawn
-core, SIGNOFF PASS for the crossed corners and SIGNOFF OPEN for the receiver (every
-failure on the pending list: the model's row model_gain, not built). `spec/` holds the
-receiver run's table and values (written by signoff, copied by `make spec`). The commits
-after f49f137 change documentation, comments and the pending list only; `.ci/run` on a
-clean clone of bcfa04f gave the same values to the last digit, in 40 minutes and 226
-core-minutes of user time, with the same three verdicts.
+HOME on a clean clone of commit 5a850a3, on this project's 8-core machine: 48 minutes,
+290 core-minutes of user time, verdicts SIGNOFF PASS for the drawn core, SIGNOFF PASS for
+the crossed corners and SIGNOFF PASS for the receiver; the planted faults of design review
+F4, F6 and F8 were all caught. `spec/` holds the receiver run's table and values (written
+by signoff, copied by `make spec`). Every figure that the earlier runs also had (`.ci/run`
+on clean clones of f49f137 and bcfa04f) came out the same to the last digit; the new ones
+are the model's rows.
 
 The core (mixer, I TIA, bias) simulates from its extraction in every receiver bench; the
 Q TIA, the LO buffers and the trim DAC, which are not drawn, from their schematics.
@@ -57,9 +59,9 @@ so every receiver row below reads so.
 | pd_current | at most 10 uA | 2.1815 uA | ff_hot | met on the schematic |
 | tia_phase_margin | at least 45 deg | 102.6 deg | ss_cold | met on the schematic |
 | bias_startup | at most 2 us | 0.48859 us | ss_cold | met on the schematic |
-| model_gain | at most 1 dB | not measured | - | not measured |
+| model_gain | at most 1 dB | 0.2774 dB | ss_hot | met on the schematic |
 | s11 | at most -10 dB | -10.372 dB | ss_hot f_lo=470000000.0 | met on the schematic (stretch) |
-| nf_blocker | at most 15 dB | not measured | - | not measured (stretch) |
+| nf_blocker | at most 15 dB | 5.748 dB | ss_hot | met on the schematic (stretch) |
 | bias_state_startup | at most 10 % | 1.536 % | ff_hot | met on the schematic |
 | bias_state_wake | at most 10 % | 1.536 % | ff_hot | met on the schematic |
 | bias_startup_mismatch | at most 2 us | 0.52713 us | ss_cold sample 8 | met on the schematic |
@@ -78,6 +80,9 @@ mismatch samples 0.54 to 0.56 dB); TIA loop margin 105 / 103 / 105 / 107 deg; wa
 precharged to 0 V 0.74 / 0.89 / 1.01 / 0.59 us and to VDD 0.58 / 0.79 / 0.88 / 0.52 us; start-up 0.29 / 0.49 / 0.47 / 0.19 us; LO gap where the
 switches conduct 79 / 140 / 113 / 41 ps; S11 at 400 / 433 / 470 MHz: tt -14.9 / -14.3 / -14.1 dB; ss_cold -12.9 / -12.6 / -11.9 dB; ss_hot -11.0 / -10.7 / -10.4 dB; ff_hot -15.8 / -15.4 / -15.1 dB. At tt the supplies draw
 8.01 mA (VDDA, of which 3.79 mA in each TIA) and 4.77 mA (VDDLO): 23.0 mW; power-down current at ff_hot 2.18 uA.
+The model's conversion gain 31.83 / 32.34 / 31.91 / 30.72 dB, 0.25 / 0.23 / 0.28 / 0.23 dB above the transistors'
+(row model_gain); its noise figure with a 0 dBm blocker 4.94 / 4.14 / 5.75 / 5.65 dB (stretch row nf_blocker;
+the real-number model, below).
 
 The drawn core alone (`signoff/core.toml`): DRC (KLayout and Magic), LVS (netgen) and
 extraction pass, and the TIA loop's phase margin on Magic's netlist as extracted is
@@ -93,7 +98,7 @@ Two commands, from a clone, on a machine with the tools below:
 
 `make test` draws the core (`make layout`), extracts it (`make pex-netlist`), then runs
 `signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and `signoff/pudrx.toml`;
-each run's last line is its verdict; on 8 cores it takes about 45 minutes (Results). `.ci/run` installs make and Python from Debian,
+each run's last line is its verdict; on 8 cores it takes about 48 minutes (Results). `.ci/run` installs make and Python from Debian,
 checks that every tool below is on the machine, prints `signoff/pending` and runs
 `make test`.
 
@@ -416,8 +421,18 @@ higher in the extraction (Layout of the core), which the model turns into the I/
 **Model against transistors.** The model bench (`scripts/model.py`, row model_gain at
 every corner) measures the parameters, runs the transistors' conversion gain as the gain
 bench does (`benches/gain.inc`) and the model's gain test, and prints
-gain_error_db = |CG model - CG transistors| and nf_blocker_db. Its figures are under
-Results (MODEL_RESULTS).
+gain_error_db = |CG model - CG transistors| and nf_blocker_db. In the CI run under
+Results:
+
+| Corner | CG transistors | CG model | gain_error_db (row model_gain, at most 1 dB) | nf_blocker_db (stretch, at most 15 dB) |
+|---|---|---|---|---|
+| tt | 31.57 dB | 31.83 dB | 0.25 | 4.94 |
+| ss_cold | 32.11 dB | 32.34 dB | 0.23 | 4.14 |
+| ss_hot | 31.63 dB | 31.91 dB | 0.28 | 5.75 |
+| ff_hot | 30.49 dB | 30.72 dB | 0.23 | 5.65 |
+
+The model reads 0.23 to 0.28 dB high at every corner; the plan's equations with the
+quarter-period duty read 0.51 to 1.15 dB high (design notes).
 
 B1dB, the blocker level at 21.65 MHz offset that drops the gain by 1 dB, from the model
 and from a transistor blocker sweep outside CI (`make curves`: the blocker bench with
@@ -476,42 +491,47 @@ ss_hot read 0.65 dB against 0.21 dB and S11 at tt moved 1.6 dB (design notes).
 The budget of `.ci/run` as count x cost, from the CI run under Results
 (`python3 scripts/run_times.py build/signoff/pudrx build/signoff/crossings
 build/signoff/core` on its clone: each run's wall time with 8 runs sharing 8 cores, one
-ngspice thread each):
+ngspice thread each; the two command benches, trim and model, from their run folders'
+file times):
 
 | Configuration | Bench | Runs | Run at tt (min) | All runs (core-min) |
 |---|---|---|---|---|
-| pudrx | blocker | 9 | 11.8 | 102.6 |
-| pudrx | gain | 4 | 9.1 | 34.6 |
-| pudrx | logap | 24 | 0.3 | 10.8 |
-| pudrx | loop | 4 | 0.1 | 0.2 |
-| pudrx | noise | 4 | 0.1 | 0.5 |
+| pudrx | blocker | 9 | 12.2 | 101.8 |
+| pudrx | s11 | 12 | 4.5 | 64.0 |
+| pudrx | model (command bench) | 4 | 12.3 | 48.4 |
+| pudrx | gain | 4 | 9.3 | 35.8 |
+| pudrx | logap | 24 | 0.4 | 9.7 |
+| pudrx | trim (command bench) | 80 | 0.1 | 7.7 |
+| pudrx | wake | 24 | 0.2 | 4.3 |
+| pudrx | startup | 24 | 0.1 | 3.5 |
+| pudrx | power | 1 | 3.0 | 3.0 |
+| pudrx | noise | 4 | 0.1 | 0.6 |
+| pudrx | wake_rf0 | 4 | 0.1 | 0.6 |
+| pudrx | wake_rfvdd | 4 | 0.2 | 0.6 |
+| pudrx | loop | 4 | 0.1 | 0.3 |
 | pudrx | pdcurrent | 1 | - | 0.1 |
-| pudrx | power | 1 | 3.2 | 3.2 |
-| pudrx | trim (command bench) | 80 | 0.1 | 7.2 |
-| pudrx | s11 | 12 | 6.0 | 77.4 |
-| pudrx | startup | 24 | 0.1 | 3.1 |
-| pudrx | wake | 24 | 0.1 | 3.9 |
-| pudrx | wake_rf0 | 4 | 0.2 | 0.7 |
-| pudrx | wake_rfvdd | 4 | 0.2 | 0.7 |
-| crossings | dcstack | 3 | - | 0.6 |
-| crossings | logap | 1 | - | 0.5 |
-| crossings | wake | 1 | - | 0.3 |
+| crossings | dcstack | 3 | - | 0.5 |
+| crossings | logap | 1 | - | 0.4 |
 | crossings | wake_rfvdd | 2 | - | 0.4 |
-| core | loop | 4 | 0.9 | 4.0 |
+| crossings | wake | 1 | - | 0.2 |
+| core | loop | 4 | 0.8 | 3.2 |
 
-The table's runs add up to 251 core-minutes of wall time (244 that the script reads and
-the trim bench's 7 from its run folders' file times). `time` printed 258 core-minutes of
-user time for the whole `.ci/run`, which also holds the planted faults' reruns (F4's
-short S11 run, F6's power-down current and F8's start-ups, each after its own
-extraction) and the layout, DRC, LVS and extraction. That is 58 core-minutes (29 %)
-over the 200 the review aims at. The rows that cost it are those with the LO running:
+The table's runs add up to 285 core-minutes of wall time. `time` printed 290
+core-minutes of user time for the whole `.ci/run`, which also holds the planted faults'
+reruns (F4's short S11 run, F6's power-down current and F8's start-ups, each after its own
+extraction) and the layout, DRC, LVS and extraction. That is 90 core-minutes (45 %) over
+the 200 the review aims at. The rows that cost it are those with the LO running:
 blocker_gain_drop at four corners and blocker_gain_drop_mismatch over five samples (36
-transients of 0.48 us, 103 core-minutes), the stretch row s11 at four corners and three
-LO frequencies (24 transients of 0.55 us, 77) and conv_gain (8 transients of 0.73 us,
-35). Cutting them further would take a shorter settling than the table above allows or
-looser step control, which moved figures by up to 0.44 dB (design notes). On 8 cores
-the run took 45 minutes (40 in the run of bcfa04f); on 2 cores of this speed it would take
-about 115 to 130 minutes, near or over CI's 120.
+transients of 0.48 us, 102 core-minutes), the stretch row s11 at four corners and three
+LO frequencies (24 transients of 0.55 us, 64), conv_gain (8 transients of 0.73 us, 36)
+and model_gain (48): the model bench runs the transistors' conversion gain again, as the
+gain bench does (28 of its 48 core-minutes; at every corner it printed the gain bench's
+figure to the last digit, 31.5748 dB at tt), measures the model's parameters (3.0 to 4.9
+minutes a corner) and runs the model (1.2 to 1.6 minutes, its 2 ms noise records most of
+it). Cutting the LO benches further would take a shorter settling than the
+table above allows or looser step control, which moved figures by up to 0.44 dB (design
+notes). On 8 cores the run took 48 minutes; on 2 cores of this speed it would take about
+145 to 150 minutes, over CI's 120 (ci_budget in `signoff/pending`).
 
 ## Documents
 

@@ -9,9 +9,9 @@
 | Supply current in power-down, LO static | at most 10 | 2.1815 | uA | ff_hot | 2.1815 | 2.1815 | met on the schematic |
 | TIA loop phase margin with the mixer's baseband source impedance (extracted core) | at least 45 | 102.6 | deg | ss_cold | 102.6 | 107.38 | met on the schematic |
 | Bias start-up from a supply ramp with power-down released: bias current within 2% of final (extracted core) | at most 2 | 0.48859 | us | ss_cold | 0.18982 | 0.48859 | met on the schematic |
-| Conversion gain of the real-number SystemVerilog model against the transistors | at most 1 |  | dB |  |  |  | not measured |
+| Conversion gain of the real-number SystemVerilog model against the transistors | at most 1 | 0.2774 | dB | ss_hot | 0.2268 | 0.2774 | met on the schematic |
 | Input match S11 with the LO tuned to 400, 433 and 470 MHz (extracted core) | at most -10 | -10.372 | dB | ss_hot f_lo=470000000.0 | -15.812 | -10.372 | met on the schematic (stretch) |
-| Noise figure with a 0 dBm blocker at 21.65 MHz offset, from the model | at most 15 |  | dB |  |  |  | not measured (stretch) |
+| Noise figure with a 0 dBm blocker at 21.65 MHz offset, from the model | at most 15 | 5.748 | dB | ss_hot | 4.142 | 5.748 | met on the schematic (stretch) |
 | Replica current after the supply-ramp start-up, against its nominal 180 uA at the corner's trim code | at most 10 | 1.536 | % | ff_hot | 0.17178 | 1.536 | met on the schematic |
 | Replica current 20 us after power-down release, against its nominal 180 uA at the corner's trim code | at most 10 | 1.536 | % | ff_hot | 0.17178 | 1.536 | met on the schematic |
 | Bias start-up from a supply ramp, 20 fixed-seed mismatch samples at ss_cold | at most 2 | 0.52713 | us | ss_cold sample 8 | 0.46564 | 0.52713 | met on the schematic |
