@@ -8,8 +8,8 @@ power-down pin and a 4-bit TIA current trim. Analog, transistor level.
 | | |
 |---|---|
 | Kit | SKY130 (sky130A), the `libs.tech/combined` models |
-| Commit | 92393c3 plus uncommitted changes (the work tree this page was generated from) |
-| Electrical characteristics | `.ci/run` (which runs `make test`) on a clean clone of commit f49f137; a clean clone of bcfa04f gave the same values |
+| Commit | 38bf1b0 (the work tree this page was generated from) |
+| Electrical characteristics | `.ci/run` (which runs `make test`) on a clean clone of commit 5a850a3 (every figure that the earlier runs of f49f137 and bcfa04f had came out the same) |
 | Curves | the runs named under each plot |
 
 The core (mixer, I TIA, bias) is drawn in Magic from the kit's device generators and
@@ -68,7 +68,7 @@ The levels of RF and of the outputs are the dcstack bench's over the four corner
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from the sign-off run in
-`spec/values.csv`: `.ci/run` (which runs `make test`) on a clean clone of commit f49f137; a clean clone of bcfa04f gave the same values. Min and max are over the corners and, where the row has
+`spec/values.csv`: `.ci/run` (which runs `make test`) on a clean clone of commit 5a850a3 (every figure that the earlier runs of f49f137 and bcfa04f had came out the same). Min and max are over the corners and, where the row has
 them, the mismatch samples; typical is tt (at 433 MHz for S11). The core (mixer, I TIA,
 bias) is simulated from its extraction in every receiver bench; the Q TIA, the LO
 buffers and the trim DAC from their schematics. signoff labels a row "schematic"
@@ -88,9 +88,9 @@ extracted; those figures are not in `spec/`.
 | Supply current in power-down, LO static | PD high, LO static; mean supply current from 10 to 12 us; ff_hot | 2.182 | - | 2.182 | uA | at most 10 | core extracted, rest schematic | met; worst at ff_hot |
 | TIA loop phase margin with the mixer's baseband source impedance (extracted core) | I TIA loop opened at its feedback pins (Tian probe); R_th at each input; tt, ss_cold, ss_hot, ff_hot | 102.6 | 104.7 | 107.4 | deg | at least 45 | core extracted, rest schematic | met; worst at ss_cold |
 | Bias start-up from a supply ramp with power-down released: bias current within 2% of final (extracted core) | supplies ramp from 0 to VDD in 1 us, PD low; tt, ss_cold, ss_hot, ff_hot | 0.1898 | 0.2864 | 0.4886 | us | at most 2 | core extracted, rest schematic | met; worst at ss_cold |
-| Conversion gain of the real-number SystemVerilog model against the transistors | the model's conversion gain against the gain bench's; tt, ss_cold, ss_hot, ff_hot | - | - | - | dB | at most 1 | - | not measured |
+| Conversion gain of the real-number SystemVerilog model against the transistors | the model's conversion gain against the gain bench's; tt, ss_cold, ss_hot, ff_hot | 0.2268 | 0.2524 | 0.2774 | dB | at most 1 | core extracted, rest schematic | met; worst at ss_hot |
 | Input match S11 with the LO tuned to 400, 433 and 470 MHz (extracted core) | LO at 400, 433, 470 MHz; Z_in from the 0 / 180 deg tone runs over 20 LO cycles; tt, ss_cold, ss_hot, ff_hot | -15.81 | -14.33 | -10.37 | dB | at most -10 | core extracted, rest schematic | met (stretch); worst at ss_hot f_lo=470000000.0 |
-| Noise figure with a 0 dBm blocker at 21.65 MHz offset, from the model | 0 dBm blocker at 21.65 MHz offset, from the model; tt, ss_cold, ss_hot, ff_hot | - | - | - | dB | at most 15 | - | not measured (stretch) |
+| Noise figure with a 0 dBm blocker at 21.65 MHz offset, from the model | 0 dBm blocker at 21.65 MHz offset, from the model; tt, ss_cold, ss_hot, ff_hot | 4.142 | 4.942 | 5.748 | dB | at most 15 | core extracted, rest schematic | met (stretch); worst at ss_hot |
 | Replica current after the supply-ramp start-up, against its nominal 180 uA at the corner's trim code | as bias_startup; replica current against 180 uA; tt, ss_cold, ss_hot, ff_hot | 0.1718 | 1.313 | 1.536 | % | at most 10 | core extracted, rest schematic | met; worst at ff_hot |
 | Replica current 20 us after power-down release, against its nominal 180 uA at the corner's trim code | as wake_time; replica current 20 us after release against 180 uA; tt, ss_cold, ss_hot, ff_hot | 0.1718 | 1.313 | 1.536 | % | at most 10 | core extracted, rest schematic | met; worst at ff_hot |
 | Bias start-up from a supply ramp, 20 fixed-seed mismatch samples at ss_cold | as bias_startup; ss_cold; 20 fixed-seed mismatch samples at ss_cold | 0.4656 | - | 0.5271 | us | at most 2 | core extracted, rest schematic | met; worst at ss_cold sample 8 |
@@ -113,7 +113,7 @@ At tt (1.8 V, 27 C) on the extracted core, at the code the trim search chose (co
 ![Conversion gain against LO frequency](datasheet/gain_vs_flo.png)
 
 Gain bench, RF tone at f_LO, -40 dBm: 31.64 dB at 400 MHz, 31.64 dB at 417 MHz, 31.57 dB at 433 MHz, 31.56 dB at 450 MHz, 31.54 dB at 470 MHz. The squares at
-433 MHz are the sign-off run's corners (`.ci/run` on a clean clone of f49f137).
+433 MHz are the sign-off run's corners (`.ci/run` on a clean clone of 5a850a3).
 Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo` at commit 88e149d plus uncommitted changes.
 
 ### S11 against frequency
@@ -122,7 +122,7 @@ Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,
 
 s11 bench, the LO tuned to each frequency and S11 read at f_LO, with the RF tone at f_LO
 and the 100 pF coupling and 0.5 pF pad in place: -14.88 dB at 400 MHz, -14.79 dB at 417 MHz, -14.33 dB at 433 MHz, -13.98 dB at 450 MHz, -14.06 dB at 470 MHz (Z_in 55.9 - j18.5 ohm, 56.0 - j18.7 ohm, 55.8 - j19.8 ohm, 55.8 - j20.8 ohm, 55.5 - j20.6 ohm). The corner points at 400, 433
-and 470 MHz are the sign-off run's (`.ci/run` on a clean clone of f49f137). Between ngspice's solvers S11 moved up to
+and 470 MHz are the sign-off run's (`.ci/run` on a clean clone of 5a850a3). Between ngspice's solvers S11 moved up to
 0.6 dB (project overview: Simulation cost and settling), the figure's numerical scatter.
 Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo` at commit 88e149d plus uncommitted changes.
 
@@ -133,7 +133,7 @@ Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,
 Blocker at f_LO + 21.65 MHz, with the -40 dBm tone. Points: the blocker bench (transistors)
 at tt and ff_hot, and at -6 dBm the sign-off run's figure; lines: the real-number model's
 blocker sweep at the same corners. tt: B1dB -0.9 dBm from the transistor points (linear between the two that bracket 1 dB). tt, model: B1dB 1.4 dBm. tt transistor points: 0.221 dB at -6 dBm, 0.4944 dB at -3 dBm, 0.9474 dB at -1 dBm, 2.015 dB at 1 dBm, 5.066 dB at 3 dBm. ff_hot: B1dB -4.1 dBm from the transistor points (linear between the two that bracket 1 dB). ff_hot, model: B1dB -1.6 dBm. ff_hot transistor points: 0.5653 dB at -6 dBm, 0.744 dB at -5 dBm, 1.036 dB at -4 dBm, 1.466 dB at -3 dBm, 3.27 dB at -1 dBm.
-Runs: `signoff sim signoff/pudrx.toml blocker --corner tt --at blk_dbm=-3,-1,1,3 -j 4 --out build/signoff/b1db_tt` at commit 88e149d plus uncommitted changes; `python3 scripts/model_run.py --params model/params/tt.txt --out build/model/tt` at commit 92393c3 plus uncommitted changes; `signoff sim signoff/pudrx.toml blocker --corner ff_hot --at blk_dbm=-5,-4,-3,-1 -j 3 --out build/signoff/b1db_ff` at commit 88e149d plus uncommitted changes; `python3 scripts/model_run.py --params model/params/ff_hot.txt --out build/model/ff_hot` at commit 92393c3 plus uncommitted changes; the -6 dBm points: `.ci/run` on a clean clone of f49f137.
+Runs: `signoff sim signoff/pudrx.toml blocker --corner tt --at blk_dbm=-3,-1,1,3 -j 4 --out build/signoff/b1db_tt` at commit 88e149d plus uncommitted changes; `python3 scripts/model_run.py --params model/params/tt.txt --out build/model/tt` at commit 92393c3 plus uncommitted changes; `signoff sim signoff/pudrx.toml blocker --corner ff_hot --at blk_dbm=-5,-4,-3,-1 -j 3 --out build/signoff/b1db_ff` at commit 88e149d plus uncommitted changes; `python3 scripts/model_run.py --params model/params/ff_hot.txt --out build/model/ff_hot` at commit 92393c3 plus uncommitted changes; the -6 dBm points: `.ci/run` on a clean clone of 5a850a3.
 
 ### Filtering profile (model)
 
@@ -218,7 +218,7 @@ where something else pulls RF away.
 
 ## What was run and what was not
 
-- Electrical characteristics: the sign-off run in `spec/` (`.ci/run` (which runs `make test`) on a clean clone of commit f49f137; a clean clone of bcfa04f gave the same values).
+- Electrical characteristics: the sign-off run in `spec/` (`.ci/run` (which runs `make test`) on a clean clone of commit 5a850a3 (every figure that the earlier runs of f49f137 and bcfa04f had came out the same)).
 - Curves: at tt only, but for the gain drop against blocker level (tt and ff_hot). No
   curve was run at the other corners or at the crossed corners.
 - The noise figures are the specification's estimate from .noise of the TIA, not a noise
@@ -233,4 +233,4 @@ The project's pending list, as it stands:
 | Item | Reason |
 |---|---|
 | f3_zin | design review F3, not met: Z_in from the plan's equations (47.5 - j3.1 ohm at tt with the 0.5 pF pad; scripts/budget.py) differs from the s11 bench at tt, 433 MHz (55.8 - j19.8 ohm in the README's run) by 18.7 ohm against the review's 10 ohm; the equations leave out the RF node's own capacitance (the extraction's 365 fF of wiring and the four switches' junctions) and the interlocked LO's duty below 25 % (the model bench measures the mixer's R_th at 250.9 ohm at tt against 4 (R_s + R_sw) = 232.6 ohm, an effective duty of 0.232; the Z_in equation has not been rewritten with it); the conversion gain agrees within 1 dB (README: Equations against benches) |
-| ci_budget | not met: `.ci/run` on a clean clone of f49f137 used 258 core-minutes of user time (45 minutes on 8 cores), and on one of bcfa04f 226 (40 minutes), against the 200 that keep CI within 120 minutes on 2 cores; the LO-driven rows cost it (blocker_gain_drop and its 5 mismatch samples 103, the stretch row s11 at 4 corners x 3 frequencies 77, conv_gain 35 core-minutes); shorter settling or looser step control moved their figures (README: Simulation cost and settling); the model bench (row model_gain) adds a transistor conversion gain and the parameter runs at each corner, about 13 minutes a corner at tt on an idle core |
+| ci_budget | not met: `.ci/run` on a clean clone of 5a850a3 used 290 core-minutes of user time (48 minutes on 8 cores) against the 200 that keep CI within 120 minutes on 2 cores (earlier runs: 258 at f49f137, 226 at bcfa04f, before the model bench); the LO-driven rows cost it (blocker_gain_drop and its 5 mismatch samples 102, the stretch row s11 at 4 corners x 3 frequencies 64, model_gain 48, of which 28 repeat the gain bench's transistor runs as the issue's text asks, conv_gain 36 core-minutes); shorter settling or looser step control moved their figures (README: Simulation cost and settling) |
