@@ -379,7 +379,7 @@ four baseband nodes held at their V_CM (a differential offset gives R_th, hence 
 and then their outputs, 10 kHz to 1 GHz; the amplifier's DC transfer from a sweep of
 input current (V and P on each side, fitted where the incremental gain falls from 98 % to
 20 %); .noise with the noise bench's source for E_N; the wake bench's measurement for
-T_WAKE. At the run of `make model-params` recorded in each file's first line:
+T_WAKE. From the run of `make model-params` at commit 92393c3 (each file's first line says so):
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -404,7 +404,7 @@ The I TIA is the drawn core's extraction and the Q TIA its schematic: C_F reads 
 higher in the extraction (Layout of the core), which the model turns into the I/Q phase of
 -88.6 deg and the 0.1 dB imbalance below.
 
-**The model's own runs** (`make model-check`, from `model/params/`):
+**The model's own runs** (`make model-check` at commit 92393c3 with those parameter files, before they were committed in d970e16; the blocker sweep and the profile at tt gave the same figures again with the sources of 5a850a3, under Verilator and under Icarus):
 
 | Model run | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -435,8 +435,11 @@ The model reads 0.23 to 0.28 dB high at every corner; the plan's equations with 
 quarter-period duty read 0.51 to 1.15 dB high (design notes).
 
 B1dB, the blocker level at 21.65 MHz offset that drops the gain by 1 dB, from the model
-and from a transistor blocker sweep outside CI (`make curves`: the blocker bench with
-`--at blk_dbm=...`, linear between the two levels that bracket 1 dB):
+and from a transistor blocker sweep outside CI (the blocker bench through `signoff sim
+signoff/pudrx.toml blocker --corner tt --at blk_dbm=-3,-1,1,3`, and `--corner ff_hot --at
+blk_dbm=-5,-4,-3,-1`, at commit 88e149d with the change to `benches/stimulus.inc` that lets
+`--at` set the blocker level; now in `make curves`; the -6 dBm points from the CI run under
+Results; B1dB linear between the two levels that bracket 1 dB):
 
 | Corner | Transistors: drop at -6 / -5 / -4 / -3 / -1 / +1 / +3 dBm | B1dB, transistors | B1dB, model | Apart |
 |---|---|---|---|---|
