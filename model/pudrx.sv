@@ -164,13 +164,15 @@ module pudrx_model #(
   // Integration: second-order backward differentiation (BDF2) on the charges
   // C_BB x, C_O y, C_F (x - y) and on g, a fixed step dt:
   //   q'(n+1) ~ (3 q(n+1) - 4 q(n) + q(n-1)) / (2 dt).
-  // Why implicit: the output node's time constant C_O / G_O is about 2.5 ns and
-  // the loop through C_F closes near f_g, hundreds of MHz, where 2 pi f dt
-  // exceeds 1 at dt = 0.5 ns: forward Euler and the explicit Runge-Kutta methods
-  // are unstable there, and the trapezoidal rule, though stable, rings from step
-  // to step on such poles. BDF2 is A-stable and damps them (L-stable), and is
-  // second order, so the baseband response (1 to 22 MHz) keeps its accuracy
-  // (scripts/model_run.py --dt checks the step; README, Model).
+  // Why implicit: the transconductance's pole f_g lies at 0.5 to 0.95 GHz over
+  // the corners, so 2 pi f_g dt is 1.6 to 3.0 at dt = 0.5 ns: forward Euler and
+  // the explicit Runge-Kutta methods are unstable on such a pole, and the
+  // trapezoidal rule, though stable, rings from step to step on it. BDF2 is
+  // A-stable and damps it (L-stable), and is second order, so the baseband
+  // response (1 to 22 MHz) keeps its accuracy: from dt = 0.5 to 0.25 ns the
+  // gains did not move and B1dB and the 21.65 MHz rejection moved 0.010 and
+  // 0.013 dB at tt and ff_hot (scripts/model_run.py --dt; README, The
+  // real-number model).
   // Per step, x, w = x - y and g are linear in y, so the output node's equation
   // is one equation F(y) = 0 with F'(y) = m + G_O N'(y), m > 0: strictly
   // increasing on -V_dn < y < V_up, where N runs from -inf to +inf, so it has

@@ -57,13 +57,15 @@
 //            (nf_db), one with a 0 dBm blocker at +21.65 MHz (nf_blocker_db).
 //            Also vn_out_i_nv_rthz, the all-noise residual's density without the
 //            blocker: sqrt(P_all / ENBW), ENBW the band-pass's noise bandwidth.
-//            Record: 2 ms after 5 us (NF_TREC). With the placeholder set, seeds 1
-//            to 8 gave nf_db with a standard deviation of 0.20, 0.15 and 0.08 dB
-//            (spread 0.66, 0.46 and 0.24 dB) for records of 0.4, 1 and 2 ms, and
-//            nf_blocker_db 0.17, 0.06 and 0.09 dB (spread 0.45, 0.19, 0.25 dB);
-//            the 2 ms mean, 5.65 dB, lies 0.03 dB from the same band's figure
-//            computed from the half's small-signal equations (5.68 dB), and
-//            vn_out_i_nv_rthz (41.22) 0.1 % from theirs (41.17 nV/rtHz).
+//            Record: 2 ms after 5 us (NF_TREC), chosen on the model's first cut
+//            (a one-pole voltage amplifier, placeholder parameters): seeds 1 to 8
+//            gave nf_db with a standard deviation of 0.20, 0.15 and 0.08 dB for
+//            records of 0.4, 1 and 2 ms, and the 2 ms mean lay 0.03 dB from the
+//            same band's figure from that model's small-signal equations. The
+//            present model with model/params/tt.txt, 2 ms, seeds 1 to 5: nf_db
+//            4.92 to 5.16 dB, nf_blocker_db 4.94 to 5.22 dB (standard deviation
+//            about 0.1 dB each); the present model's small-signal noise has not
+//            been compared with its equations.
 //   wake     (not one of the datasheet's runs) PD high for 1 us, then released
 //            with an I-phased -40 dBm tone on: i_tia_pd_ua, pd_out_v (BBI_P in
 //            power-down), wake_out_us (from the release to the last exit of the

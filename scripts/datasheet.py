@@ -658,6 +658,8 @@ def main():
                 "N = 0 to 15, at commit " + " / ".join(sorted({r["commit"] for r in trim_recs})))
     trim_step = (trim[15][2] - trim[0][2]) / 15 / I_NOM_MA * 100
     iq_diff = max(abs(r[k] - r[k + 3]) for r in trim for k in (1, 2, 3))
+    iq_agree = ("the two agree to the 0.1 uA that the bench prints" if iq_diff == 0
+                else f"the two differ by at most {iq_diff:.4f} mA")
     iq_w, iq_v = worst(values, "tia_iq_trimmed")
     pd_w, pd_v = worst(values, "pd_current")
     wm_w, wm_v = worst(values, "wake_mismatch")
@@ -768,7 +770,7 @@ Run: {names_run(nf_rec)}.
 
 I and Q TIA quiescent current (both halves of each) at a fixed code, no trim search, LO
 static, at 1.62, 1.8 and 1.98 V and 27 C (the I TIA from the extraction, the Q TIA from
-its schematic: the same DC circuit; the two differ by at most {iq_diff:.4f} mA). At 1.8 V the I TIA draws {fmt(trim[0][2])} mA at
+its schematic: the same DC circuit; {iq_agree}). At 1.8 V the I TIA draws {fmt(trim[0][2])} mA at
 code 0, {fmt(trim[8][2])} mA at code 8 and {fmt(trim[15][2])} mA at code 15 (nominal
 {I_NOM_MA:.3f} mA): {trim_step:.2f} % of nominal a code step on average.
 Runs: {trim_cmd}.

@@ -7,7 +7,7 @@
                                  [--sim verilator|icarus] [--print-curves]
 
 FILE holds the model's parameters, one `NAME = value` a line (SI units, `#` starts a
-comment); model/params_example.txt is a placeholder set. Each test is one simulator run
+comment); model/params_example.txt is a copy of the tt set. Each test is one simulator run
 (one process at a time, one core); every figure is printed as `name = value` and the
 set is written to DIR/figures.txt, with the CSV curves (blocker_sweep.csv, profile.csv)
 in DIR. Tests (model/tb_pudrx.sv describes each): gain, if, blocker, profile, nf, and

@@ -368,7 +368,8 @@ written as the architecture's equations with the transistors' own parameters:
 It runs under Verilator (`--binary --timing`): Icarus Verilog runs the same sources to the
 same printed figures on the short tests, but took 55 s for the blocker sweep against 0.5 s,
 and the noise runs' 2 ms records would take over an hour under it. The step is 0.5 ns
-(BDF2): at 0.25 ns the figures moved at most 0.012 dB.
+(BDF2): at 0.25 ns the gains did not move and B1dB and the 21.65 MHz rejection moved at
+most 0.013 dB (tt and ff_hot, `scripts/model_run.py --dt 0.25e-9`).
 
 **Parameters, from quick transistor runs of the blocks** (`scripts/model.py`, bench
 `modelparams`; `make model-params` writes `model/params/CORNER.txt`), never from the
@@ -448,8 +449,10 @@ Results; B1dB linear between the two levels that bracket 1 dB):
 
 The model compresses 2.3 to 2.5 dB later than the transistors (its drop at -6 dBm is
 0.06 against 0.22 dB at tt and 0.23 against 0.57 dB at ff_hot), so its nf_blocker figure
-is optimistic: with the 0 dBm blocker the model's NF stays within 0.02 dB of its NF
-without, where the transistors at 0 dBm are past their B1dB at both corners. The model has no common-mode
+is optimistic: at tt, over noise seeds 1 to 5, the model's NF with the 0 dBm blocker
+(4.94 to 5.22 dB) differs from its NF without (4.92 to 5.16 dB) by -0.06 to +0.18 dB, about
+the seeds' own scatter (0.1 dB standard deviation), where the transistors at 0 dBm are
+past their B1dB at both corners. The CI run's nf_blocker figures are those of seed 1. The model has no common-mode
 path and no even-order term; a DC sweep of the TIA half's output current against its
 input with the outputs held (tt, outside the benches) shows an even part of 0.84 mA at
 +-100 mV of input, which rectifies the blocker onto a rail fed by a fixed current and

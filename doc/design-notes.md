@@ -357,8 +357,9 @@ benches live in `benches/unit/` with their configurations `signoff/unit_*.toml`.
 - **Verilator took 105 s to build 70 side-by-side instances.** Fix: the sweeps run as
   power-down-separated segments on five instances: a 30 to 37 s build.
 - **The noise figure scattered with the seed.** With a 100 us record nf_db ranged over
-  5.1 to 6.7 dB across seeds (1/sqrt(B T)). Fix: a 2 ms record: standard deviation
-  0.08 dB over 8 seeds.
+  5.1 to 6.7 dB across seeds (1/sqrt(B T)), on the model's first cut. Fix: a 2 ms record:
+  standard deviation 0.08 dB over 8 seeds on that cut; on the present model at tt about
+  0.1 dB over 5 seeds (nf_db 4.92 to 5.16 dB, nf_blocker_db 4.94 to 5.22 dB).
 - **Icarus ended a failed run with exit status 0.** A `case` on a string failed at run
   time with "VVP ERROR"; fix: an if chain, and the runner scans every run's output for
   errors.
