@@ -8,7 +8,7 @@ power-down pin and a 4-bit TIA current trim. Analog, transistor level.
 | | |
 |---|---|
 | Kit | SKY130 (sky130A), the `libs.tech/combined` models |
-| Commit | 38bf1b0 (the work tree this page was generated from) |
+| Commit | c73e036 (the work tree this page was generated from) |
 | Electrical characteristics | `.ci/run` (which runs `make test`) on a clean clone of commit 5a850a3 (every figure that the earlier runs of f49f137 and bcfa04f had came out the same) |
 | Curves | the runs named under each plot |
 
@@ -159,7 +159,7 @@ Run: `signoff sim signoff/pudrx.toml noise --corner tt --at f_if=1e4,2e4,5e4,1e5
 
 I and Q TIA quiescent current (both halves of each) at a fixed code, no trim search, LO
 static, at 1.62, 1.8 and 1.98 V and 27 C (the I TIA from the extraction, the Q TIA from
-its schematic: the same DC circuit; the two differ by at most 0.0000 mA). At 1.8 V the I TIA draws 2.61 mA at
+its schematic: the same DC circuit; the two agree to the 0.1 uA that the bench prints). At 1.8 V the I TIA draws 2.61 mA at
 code 0, 3.795 mA at code 8 and 4.827 mA at code 15 (nominal
 3.744 mA): 3.95 % of nominal a code step on average.
 Runs: `PUDRX_TRIM_CODE=N python3 scripts/datasheet.py record -- signoff sim signoff/pudrx.toml trimcode --corner tt --out build/signoff/ds_trim_N` for N = 0 to 15, at commit 88e149d plus uncommitted changes.
