@@ -70,7 +70,7 @@ s11-check:
 	  echo "make s11-check: S11 defined"; else echo "S11 undefined"; exit 1; fi
 
 # One drawn block alone (design aid): build/layout/BLOCK.gds, for
-# signoff run signoff/blocks.toml --only drc,lvs
+# signoff run layout/blocks.toml --only drc,lvs
 layout-block:
 	@case "$(BLOCK)" in pudrx_mixer|pudrx_tia|pudrx_bias) ;; \
 	  *) echo "make layout-block: BLOCK must be pudrx_mixer, pudrx_tia or pudrx_bias, not '$(BLOCK)'" >&2; exit 2 ;; esac

@@ -1,5 +1,5 @@
 * pudrx LO gap bench: non-overlap of the LO phases where the switches conduct (rows lo_gap,
-* lo_gap_mismatch; review of the first cut, repair 3)
+* lo_gap_mismatch; the LO non-overlap)
 * The whole receiver at the trimmed code, LO running at f_lo, no RF, the top's LO wire loads
 * in place. The transient starts from the operating point (V_CM is set there) and runs 5 LO
 * periods; the fourth and fifth hold the measured transitions.

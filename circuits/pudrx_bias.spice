@@ -28,7 +28,7 @@
 * The bias lines are loaded by two TIAs: VBN 2 x 100 sink units (about 14 pF), VBP
 * 2 x 108 rail-source units (about 19 pF). Power-down cuts every branch but the
 * keeper.
-* Key numbers (unit benches of signoff/unit_bias.toml, two pudrx_tia cells as
+* Key numbers (unit benches of benches/unit/bias.toml, two pudrx_tia cells as
 * loads, at the trimmed code 8 / 11 / 11 / 4 of tt / ss_cold / ss_hot / ff_hot):
 * I_core 18.02 / 15.85 / 15.94 / 20.74 uA, drift -1.6/+0.35 % over 1.62..1.98 V and
 * -40..85 C; I(VDDR) 182.4 / 178.4 / 179.7 / 177.2 uA, drift -2.0/+0.55 %; bias +
@@ -231,7 +231,7 @@ xkr kp VDD VSS pudrx_bias_weak
 xkrf RF PD VKEEP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * RF over-voltage clamp: conducts from RF to VSS only while RF lies more than |V_T| of
 * an lvt PMOS (0.35 to 0.5 V) above VKEEP, i.e. after RF was driven towards VDD in
-* power-down (review of the first cut: RF precharged to VDD left it there after release
+* power-down (crossed corners: RF precharged to VDD left it there after release
 * with the LO static, and the native switches, which leak about 13 uA each at V_DS = 1.4 V
 * and 85 C on the fast-NMOS corners (their L = 0.5 um model bin), carried that into the TIA
 * inputs for microseconds). Off at the -6 dBm blocker's 0.1 V at RF; n-well on its source

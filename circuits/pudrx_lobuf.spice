@@ -26,9 +26,9 @@
 *   VDDLO at tt (power bench): 4.77 mA, 8.6 mW (the first cut on the same receiver:
 *     4.58 mA; with the schematic mixer, unit bench: 8.2 mW)
 *   power-down leakage from VDDLO, ff_hot (unit bench): 1.2 uA
-* Unit bench: signoff sim signoff/unit_lomix.toml lobuf_edges --corner tt [--at vcm=V]
+* Unit bench: signoff sim benches/unit/lomix.toml lobuf_edges --corner tt [--at vcm=V]
 *
-* Non-overlap by interlock (review of the first cut, repair 3). The first cut made the
+* Non-overlap by interlock. The first cut made the
 * gap from rise-minus-fall delay skews, which track the P/N strength ratio and the edge
 * shapes: where the native switches start to conduct (well below VDD/2 at the hot and
 * fast corners: 0.19 V at sf, 1.98 V, 85 C) its phases overlapped by up to 18 ps. Here

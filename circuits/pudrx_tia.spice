@@ -60,7 +60,7 @@
 *   follower-sink unit nfet_01v8      w=4   l=4            50 per half
 *   rail-source unit   pfet_01v8      w=20  l=1            100 per pair
 *
-* Unit benches, bias stand-in (signoff sim signoff/unit_tia.toml tia_op, tia_noise,
+* Unit benches, bias stand-in (signoff sim benches/unit/tia.toml tia_op, tia_noise,
 * tia_loop, tia_blocker, tia_pd --corner C; tt / ss_cold / ss_hot / ff_hot):
 *   V_CM in / out 0.678/0.620, 0.849/0.734, 0.670/0.604, 0.527/0.512 V (output CM
 *   +23 / +37 / +25 / +7 mV from VCMT, a DC current of 10 / 18 / 10 / 3 uA in each

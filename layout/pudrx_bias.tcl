@@ -1038,7 +1038,7 @@ proc pudrx_bias_replica {} {
 
 # ---------------------------------------------------------------- keeper and RF hold switch
 # Top left, above the replica (RF leaves at the top edge, VKEEP at the left
-# edge). Drawn as one section of its own: the wake-up repair may still change
+# edge). Drawn as one section of its own: a wake-up fix may still change
 # it (free room for more: the bottom left corner, x 1..44, y 1..68).
 # A weak sink (subckt pudrx_bias_weak) is twelve w=0.42 l=16 devices in
 # series: six rows of two fingers, snaking right and left, gates (VDD) on a

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write signoff/sweep.toml: the crossed corners that the specification's ranges allow.
+"""Write benches/sweep.toml: the crossed corners that the specification's ranges allow.
 
 Each of the processes tt, ss, ff, fs and sf at 1.62 V and 1.98 V, at -40 C and 85 C,
 with resistors and capacitors high and low: 40 corners, named PROCESS_VDD_TEMP_RC
@@ -121,7 +121,7 @@ def main():
     if args.table:
         table()
         return
-    path = ROOT / "signoff" / "sweep.toml"
+    path = ROOT / "benches" / "sweep.toml"
     path.write_text(config() + "\n")
     if not args.run:
         print(f"wrote {path.relative_to(ROOT)}")
@@ -129,7 +129,7 @@ def main():
     if args.run not in BENCHES:
         sys.exit(f"crossings.py: no bench {args.run}; one of {', '.join(BENCHES)}")
     names = ",".join(cname for cname, *_ in corners())
-    proc = subprocess.run(["signoff", "sim", "signoff/sweep.toml", args.run, "--corner", names,
+    proc = subprocess.run(["signoff", "sim", "benches/sweep.toml", args.run, "--corner", names,
                            "--samples", "0", "-j", str(args.j), "--out", f"build/signoff/sweep.{args.run}"],
                           cwd=ROOT)
     sys.exit(proc.returncode)

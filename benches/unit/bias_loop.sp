@@ -10,7 +10,7 @@ pudrx_bias: phase margins of the replica loop (op-amp driving VBP) and of the re
 * core nodes ra and rb) at their operating points.
 * Figures: loop_gain_dc_db and loop_phase_dc_deg (at 100 Hz), f_unity_mhz,
 * pm_deg; the same with _ref for the reference loop. Trim code 8 unless set:
-* signoff sim signoff/unit_bias.toml bias_loop --corner ss_cold --at code=11
+* signoff sim benches/unit/bias.toml bias_loop --corner ss_cold --at code=11
 .include ../../circuits/pudrx_bias.spice
 .include ../../circuits/pudrx_trim.spice
 .include ../../circuits/pudrx_tia.spice

@@ -1,6 +1,6 @@
 pudrx_bias + pudrx_trim: operating point at one trim code, with two TIAs as loads
 * Operating point at the corner (code 8, the tt trim; set code to change it:
-* signoff sim signoff/unit_bias.toml bias_op --corner ss_cold --at code=11),
+* signoff sim benches/unit/bias.toml bias_op --corner ss_cold --at code=11),
 * then the drift of I_core and of I(VDDR) over supply (1.62, 1.8, 1.98 V) and
 * temperature (-40, 0, 27, 60, 85 C) at the corner's process, against their
 * values at 27 C and 1.8 V: i_core_drift_lo_pct/hi_pct, i_vddr_drift_lo/hi_pct.

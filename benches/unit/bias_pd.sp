@@ -20,7 +20,7 @@ pudrx_bias + pudrx_trim: power-down current and the keeper's hold, from a transi
 * VDDT/2 dividers are open at both ends there and their CMFB pairs off, so each
 * TIA loads VKEEP with its leakage only.
 * Trim code 8 unless set:
-* signoff sim signoff/unit_bias.toml bias_pd --corner ff_hot --at code=4
+* signoff sim benches/unit/bias.toml bias_pd --corner ff_hot --at code=4
 .include ../../circuits/pudrx_bias.spice
 .include ../../circuits/pudrx_trim.spice
 .include ../../circuits/pudrx_tia.spice

@@ -11,7 +11,7 @@ pudrx_bias + pudrx_trim: start-up from a supply ramp, and wake from power-down
 * Also printed: code (the chosen trim code), temp_c, i_vddr_ua and
 * i_vddr_err_pct (I(VDDR) at 7..8 us, against 180 uA), i_wake_ua.
 * Loads: two pudrx_tia cells, as in bias_op.
-* Run: signoff sim signoff/unit_bias.toml bias_startup --corner ss_cold
+* Run: signoff sim benches/unit/bias.toml bias_startup --corner ss_cold
 .include ../../circuits/pudrx_bias.spice
 .include ../../circuits/pudrx_trim.spice
 .include ../../circuits/pudrx_tia.spice

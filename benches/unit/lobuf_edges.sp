@@ -9,7 +9,7 @@ pudrx_lobuf unit bench: gaps, edges, alignment, phase width, LO power and power-
 * own V_CM and with the drawn core's loads, is the logap bench's (rows lo_gap and
 * lo_gap_mismatch); this bench gives the same figures on the schematic mixer for a V_CM
 * chosen by hand (its edges and power read 2 to 5 % lower than the receiver's):
-*   signoff sim signoff/unit_lomix.toml lobuf_edges --corner ff_hot --at vcm=0.52
+*   signoff sim benches/unit/lomix.toml lobuf_edges --corner ff_hot --at vcm=0.52
 * Conduction levels, as in logap: one switch finger (native NMOS 10 x 0.5 um; lvt PMOS
 * 5 x 0.35 um) with its source on V_CM, held at V_DS = 2 mV by a slow gate loop, carrying
 * 4.17 uS per um of width (the 240 um NMOS half then conducts 1 mS, under 1 % of its on
@@ -34,7 +34,7 @@ pudrx_lobuf unit bench: gaps, edges, alignment, phase width, LO power and power-
 *   i_vddlo_ma, p_lo_mw  VDDLO current and power over two LO periods
 *   i_pd_ua        power-down leakage from VDDLO (clocks static)
 *   pd_lo_max_mv, pd_lob_min_v  power-down with the clocks running
-* Run: signoff sim signoff/unit_lomix.toml lobuf_edges --corner tt
+* Run: signoff sim benches/unit/lomix.toml lobuf_edges --corner tt
 
 .include ../../circuits/pudrx_lobuf.spice
 .include ../../circuits/pudrx_mixer.spice

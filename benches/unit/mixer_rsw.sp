@@ -5,10 +5,10 @@ pudrx_mixer unit bench: on- and off-resistance of one switch against V_CM
 * through the open switch of phase 1 gives R_off.
 * Prints R_sw and R_off at V_CM = 0.4, 0.6, 0.8 and 0.9 V, and at the corner's
 * own V_CM: the TIA's input common mode, where the switches hold RF and the
-* baseband nodes (vtia_in of signoff sim signoff/unit_bias.toml bias_op
+* baseband nodes (vtia_in of signoff sim benches/unit/bias.toml bias_op
 * --corner C --at code=N at the trimmed code: tt 0.68, ss_cold 0.85, ss_hot
 * 0.67, ff_hot 0.53 V).
-* Run: signoff sim signoff/unit_lomix.toml mixer_rsw --corner tt
+* Run: signoff sim benches/unit/lomix.toml mixer_rsw --corner tt
 
 .include ../../circuits/pudrx_mixer.spice
 

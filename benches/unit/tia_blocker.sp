@@ -22,7 +22,7 @@ pudrx_tia unit bench: gain drop at 1 MHz under a 21.65 MHz blocker, from transie
 * the higher output at its closest: what the inverter P devices keep), and
 * cm_shift_mv (the output common mode's mean with the blocker minus without:
 * the CMFB holds it at VDDT/2).
-* Run: signoff sim signoff/unit_tia.toml tia_blocker --corner tt
+* Run: signoff sim benches/unit/tia.toml tia_blocker --corner tt
 .include ../../circuits/pudrx_tia.spice
 
 .subckt tia_standin VBP VBN VKEEP VDD VSS

@@ -22,7 +22,7 @@ pudrx_tia unit bench: loop gains and phase margins (Tian probe)
 * through 1 (printed as 180 with fc_mhz = 0 if abs(T) never reaches 1).
 * Figures: dm_, cm_ and cmfb_ t_dc_db (loop gain at 1 kHz, the DC loop gain),
 * fc_mhz (unity-gain frequency) and pm_deg.
-* Run: signoff sim signoff/unit_tia.toml tia_loop --corner tt
+* Run: signoff sim benches/unit/tia.toml tia_loop --corner tt
 .include ../../circuits/pudrx_tia.spice
 
 .subckt tia_standin VBP VBN VKEEP VDD VSS

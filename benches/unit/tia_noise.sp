@@ -16,7 +16,7 @@ pudrx_tia unit bench: DSB noise figure at 1 MHz from .noise
 * cmfb_share_pct (every CMFB device: the pair and mirror outputs on the
 * inputs, the tail and the sense side), and foll_share_pct (both halves'
 * followers and follower sinks).
-* Run: signoff sim signoff/unit_tia.toml tia_noise --corner tt
+* Run: signoff sim benches/unit/tia.toml tia_noise --corner tt
 .include ../../circuits/pudrx_tia.spice
 
 .subckt tia_standin VBP VBN VKEEP VDD VSS

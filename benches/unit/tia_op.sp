@@ -7,7 +7,7 @@ pudrx_tia unit bench: DC stack, output CM, CMFB operating point, A, Z_in, closed
 * one unit carry I_ref at V_DS = V_SG, not at the rail's V_DS as the bias
 * block's replica loop does, so where the rail's headroom is small the rail
 * and the CMFB tail carry less than their units (ss_cold: 95 of 100 and 7.5 of
-* 8); the bias block's unit bench (signoff sim signoff/unit_bias.toml bias_op)
+* 8); the bias block's unit bench (signoff sim benches/unit/bias.toml bias_op)
 * gives the headroom figures on the real bias lines, with the currents in
 * their units. Each input sees R_th = 200 ohm (4 R_s) + 40 ohm (4 R_sw)
 * from a differential source whose middle has no DC path and 100 pF to VSS, as
@@ -42,7 +42,7 @@ pudrx_tia unit bench: DC stack, output CM, CMFB operating point, A, Z_in, closed
 * included), zt_10k (half closed-loop transimpedance v(OUTP)/(V_th/R_th)),
 * f3db_mhz (differential output), cg_db = 20 log10(3.6 Z_T/R_th) and
 * cg_18a_db = 20 log10(1.8 A).
-* Run: signoff sim signoff/unit_tia.toml tia_op --corner tt
+* Run: signoff sim benches/unit/tia.toml tia_op --corner tt
 .include ../../circuits/pudrx_tia.spice
 
 .subckt tia_standin VBP VBN VKEEP VDD VSS

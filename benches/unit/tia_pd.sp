@@ -30,7 +30,7 @@ pudrx_tia unit bench: power-down current and wake-up, from a transient
 *   t_inwake_us       the same for the input CM
 *   t_iwake_us        the same for the VDD-port current within +-2 %
 *                     (0 where the band is never left after the release)
-* Run: signoff sim signoff/unit_tia.toml tia_pd --corner ff_hot
+* Run: signoff sim benches/unit/tia.toml tia_pd --corner ff_hot
 .include ../../circuits/pudrx_tia.spice
 
 .subckt tia_standin VBP VBN VKEEP PD VDD VSS

@@ -133,7 +133,7 @@ plainly if one is missing):
 | `make pex-netlist` | Magic's extraction of the core (`signoff extract`) and, from it, the merged netlist that the receiver's benches simulate (`build/pex/pudrx_core.spice`) |
 | `make pex` | the extraction and the core's own row (the TIA loop's phase margin) at every corner |
 | `make layout-png` | the core's picture, `doc/pudrx_core.png` |
-| `make layout-block BLOCK=pudrx_tia` | one drawn block alone (mixer, TIA or bias), for `signoff run signoff/blocks.toml --only drc,lvs` |
+| `make layout-block BLOCK=pudrx_tia` | one drawn block alone (mixer, TIA or bias), for `signoff run layout/blocks.toml --only drc,lvs` |
 | `make s11-check` | the short S11 run at tt; fails printing "S11 undefined" where the tone is off (design review F4) |
 | `make model-params` | the model's parameters at the four corners from quick transistor runs of the blocks (bench modelparams on the extracted core), written to `model/params/CORNER.txt` (generated, committed) |
 | `make model-check` | the model's own runs at the four corners from `model/params/`: 1 MHz IF response, conversion gain, blocker sweep with B1dB, filtering profile, noise figure with and without a 0 dBm blocker; figures and curves in `build/model/CORNER/` |
@@ -143,7 +143,7 @@ plainly if one is missing):
 A bad argument (`LO=fast`, `LO=0MHz`, `CODE=16`, `BLOCK=x`) is refused with a message
 and exit status 2, and nothing is run. While designing, one bench runs at one corner with
 `signoff sim signoff/pudrx.toml BENCH --corner tt`; the block benches have their own
-configurations (`signoff/unit_lomix.toml`, `unit_tia.toml`, `unit_bias.toml`, benches in
+configurations (`benches/unit/lomix.toml`, `tia.toml`, `bias.toml`, beside their benches in
 `benches/unit/`), and `python3 scripts/crossings.py --run BENCH` runs one receiver bench
 at the 41 crossed corners (below).
 
@@ -239,7 +239,7 @@ configurations simulate it with each device's parallel fingers merged into one
 kept), which costs 1.5 times the schematic's simulation time where the raw netlist cost
 15 times. The core's own configuration judges its row on Magic's netlist as written.
 
-### Crossed corners (issue "Crossed corners"; review of the first cut, repair 1)
+### Crossed corners
 
 The specification's ranges allow more than its four corners: each of the processes tt,
 ss, ff, fs and sf at 1.62 V and 1.98 V, at -40 C and 85 C, with resistors and
@@ -305,7 +305,7 @@ review's run at seven crossings found, each mended at its cause (design notes):
   tied to the input CM, 0.26 V under VDDT there. The CMFB now holds the output CM at
   VDDT/2: swing room at least 278 mV at every crossing (69 mV before); the gain drop
   there 0.56 dB on the extracted core, and 0.62 dB at ff_162_85_l (the review saw 0.87 dB at
-  ff, 1.62 V, 85 C) (`signoff sim signoff/sweep.toml blocker --corner
+  ff, 1.62 V, 85 C) (`signoff sim benches/sweep.toml blocker --corner
   fs_162_85_h,ff_162_85_l --samples 0`, the blocker bench of the run under Results).
 - **Precharged wake at sf, 1.98 V, 85 C** (3.70 us with RF at VDD): the native switches
   leak from RF into the TIA inputs on the fast-NMOS corners at 85 C. An lvt PMOS clamp from
@@ -466,8 +466,8 @@ The TIA's differential loop is opened at its feedback pins by a Tian probe in th
 bench on the extracted core (row tia_phase_margin, and the core's own row in
 `signoff/core.toml`); the same bench drives the probes in common mode (`pm_cm_deg`). The
 replica loop's margin (79 to 84 deg over the four corners, `signoff sim
-signoff/unit_bias.toml bias_loop --corner C`) and the CMFB loop's (6.8 to 10.6 dB of DC
-loop gain, 79 to 90 deg, `signoff sim signoff/unit_tia.toml tia_loop --corner C`) come
+benches/unit/bias.toml bias_loop --corner C`) and the CMFB loop's (6.8 to 10.6 dB of DC
+loop gain, 79 to 90 deg, `signoff sim benches/unit/tia.toml tia_loop --corner C`) come
 from the unit benches, which break those loops inside the blocks and so run on the
 schematic only.
 

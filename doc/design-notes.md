@@ -2,7 +2,7 @@
 
 Each design failure met while building pudrx: what failed, its cause, and the fix. The
 figures name the bench that showed them (`signoff sim CONFIG BENCH --corner C`); unit
-benches live in `benches/unit/` with their configurations `signoff/unit_*.toml`.
+benches live in `benches/unit/` with their configurations `benches/unit/*.toml` (bias, lomix, tia).
 
 ## System
 
