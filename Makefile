@@ -15,6 +15,7 @@
 #                        response, blocker sweep and B1dB, filtering profile, noise figure
 #   make curves          the transistor runs behind the datasheet's curves (outside CI)
 #   make datasheet       doc/datasheet.md and its plots from the last runs
+#   make test-scripts    the measurement scripts' own tests (no simulation)
 SHELL := /bin/bash
 comma := ,
 space := $(subst ,, )
@@ -23,11 +24,11 @@ SIM := signoff sim $(CONFIG)
 LO ?= 433MHz
 CODE ?=
 
-.PHONY: typ trim corners test spec layout layout-block lvs pex pex-netlist layout-png s11-check model-params model-check curves datasheet help
+.PHONY: typ trim corners test test-scripts spec layout layout-block lvs pex pex-netlist layout-png s11-check model-params model-check curves datasheet help
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 help:
-	@sed -n '3,17p' Makefile | sed 's/^# \{0,1\}//'
+	@sed -n '3,18p' Makefile | sed 's/^# \{0,1\}//'
 
 typ:
 	@if ! [[ "$(LO)" =~ ^[0-9]+(\.[0-9]+)?MHz$$ ]]; then \
@@ -49,10 +50,13 @@ corners: pex-netlist
 # The whole sign-off, as CI runs it: the layout first (a clean clone has no GDS), then the
 # drawn core alone, the crossed corners and the receiver. Each run's last line is its
 # verdict; the target fails if any run fails.
-test: pex-netlist
+test: test-scripts pex-netlist
 	signoff run signoff/core.toml
 	signoff run signoff/crossings.toml
 	signoff run $(CONFIG)
+
+test-scripts:
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # spec/table.md and spec/values.csv are written by signoff run; this copies the last
 # run's into the tracked folder (the README names the run and commit they come from).

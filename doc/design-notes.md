@@ -108,14 +108,31 @@ benches live in `benches/unit/` with their configurations `benches/unit/*.toml` 
   0.6 dB, at ss_cold, 433 MHz: the S11 figure carries that much numerical scatter; the
   user time fell from 265 to 258 core-minutes), and the budget stays over the 200
   core-minutes the review aims at (README: Simulation cost).
-- **Design review F3's Z_in comparison fails on the extracted core.** The plan's equations
-  give 47.5 - j3.1 ohm at the RF pin at tt (with the pad), the s11 bench 55.8 - j19.8 ohm:
-  18.7 ohm apart against 10 (on the schematic with the first cut's LO buffers it was
-  7.9 ohm). The conversion gain still agrees within 0.70 dB. In parallel form the bench
-  reads 62.9 ohm with 2.08 pF; the equations leave out the RF node's own capacitance (the
-  extraction's 365 fF of wiring and the switches' junctions) and the interlocked buffers'
-  shorter conduction window (about 20 % of the period at VDD/2 against 25 %). Which of
-  the two makes the difference has not been measured. Not fixed: pending as f3_zin.
+- **Design review F3's Z_in comparison failed on the extracted core.** The budget
+  equations give 47.5 - j3.1 ohm at the RF pin at tt (with the pad), the s11 bench
+  55.8 - j19.8 ohm: 18.7 ohm apart against 10 (on the schematic with the first cut's LO
+  buffers it was 7.9 ohm). The conversion gain still agrees within 0.70 dB. Cause: the
+  equations leave out the RF node's own capacitance and the interlocked buffers' shorter
+  conduction window. Both were measured at tt on the extracted core at commit 20026d8
+  (`signoff sim benches/rfnode.toml rfcap --corner tt` and `lowindow`): 843 fF on RF with
+  every switch off (972 fF with one on) beside the 0.5 pF pad, and a window of 0.2105 of
+  the LO period (0.198 to 0.211 by the three measures the bench prints). Fix:
+  `scripts/budget.py` now solves the four paths with a window below a quarter period and
+  a capacitance at the RF node. The window alone gives 61.9 - j8.0 ohm and the
+  capacitance alone 45.9 - j7.0 ohm; both together give 53.6 - j15.5 ohm, 4.8 ohm from
+  the bench (2.3 to 4.8 ohm over the window's three measures).
+- **The budget's Z_in had R_sw in the wrong place.** R_sh || (R_sw + gamma Z_BB) reads
+  47.7 ohm at tt. The four-path solution, and a time-step run of the ideal switched
+  circuit in `tests/test_budget.py`, give R_sw + R_sh || gamma Z_BB at a quarter-period
+  window and no capacitance, which is 50.3 ohm. Fix: the new equations carry the series
+  form. The budget's own line is still printed as written, for comparison.
+- **The model bench's duty counts the RF node's capacitance.** Its d = (R_s + R_sw) / R_th
+  is 0.232 at tt, but R_th is measured with RF free, where the node's 1.34 pF adds charge
+  every cycle and lowers R_th. With d = 0.232 and the measured capacitance the equations
+  count the capacitance twice and give 48.6 - j11.2 ohm, 11.2 ohm from the bench. Fix:
+  the window is measured with RF held (bench lowindow). With that window and the
+  capacitance, the equations reproduce the model bench's R_th (247.0 against 250.9 ohm)
+  and K_V (0.889 against 0.886).
 - **Smooth bench clocks gave wrong averages.** Tanh-edged clocks with no breakpoints took a
   third fewer time points, but at ngspice's default trtol the averaged differential output
   wandered by +-2.5 % (+-0.2 dB) over microseconds, and the blocker's gain drop at ff_hot
@@ -199,6 +216,10 @@ benches live in `benches/unit/` with their configurations `benches/unit/*.toml` 
   a slow integrator.
 - **ngspice variables set before a `tran` were lost after it** (they live in another
   plot): 71 measures of the first logap failed. Fix: computed after the transient.
+- **A parameter changed for a transient did not take.** The first lowindow run showed
+  phase 0's switch on for the whole period: `alterparam` acts only at the next `reset`,
+  so the transient still had phase 0 held on from the operating point before it. Fix:
+  `reset` before each transient.
 
 ## TIA (pudrx_tia)
 
