@@ -1,20 +1,18 @@
 * pudrx blocker bench: gain drop with a -6 dBm blocker at f_lo + 21.65 MHz
-* (row blocker_gain_drop). The conversion gain is measured as in the gain bench (tone at
-* f_lo, -40 dBm, runs at 0 and 180 deg, outputs averaged over 100 LO cycles), once without
-* and once with the blocker; 100 LO cycles are 5 blocker beat periods, so the average holds
-* no blocker term. gain_drop_db = CG without - CG with. The window starts after 0.25 us:
-* both gains settle alike, so their difference needs less settling than the gain itself
-* (the drop after 0.5 / 0.25 us, Sparse solver: 0.236 / 0.227 dB at tt, 0.602 / 0.562 dB at
-* ff_hot, the corner nearest the limit: 0.04 dB low there against 0.4 dB of margin; README:
-* Simulation cost).
+* -----------------------------------------------------------------------------
+* blocker.sp  gain drop under the 21.65 MHz blocker
+* -----------------------------------------------------------------------------
+* The gain is read as in the gain bench, once without and once with the blocker,
+* each output averaged over the last 100 LO cycles (5 blocker beat periods). All
+* four runs start from the operating point and read after 0.25 us. The gains
+* settle alike, so the drop needs less settling than the gain itself (0.04 dB
+* low against 0.5 us at ff_hot), and the blocker's own start transient is the
+* same in the 0 and 180 deg runs. A 180 deg run started from the 0 deg run's
+* mirrored state read the drop 0.04 to 0.07 dB low, because the rail VDDT that the
+* blocker moves is not among the preset nodes (design notes).
 .include dut.inc
 .include stimulus.inc
 .include trim_search.inc
-* ngspice's default step control, with the KLU solver (the same equations; at tt the gain
-* moved by -0.02 dB and S11 by 0.05 dB against Sparse 1.3, for about a tenth less time;
-* over the corners the gains moved at most 0.06 dB and S11 up to 0.6 dB, at ss_cold).
-* A charge tolerance of 1e-13 C took 41 % fewer iterations but moved the blocker's gain
-* drop at ss_hot from 0.21 to 0.65 dB and S11 at tt by 1.6 dB (design notes).
 .options klu
 .control
 set num_threads=1
@@ -36,6 +34,7 @@ foreach b_on 0 1
     alterparam rf_ph = $b_ph
     reset
     tran 10p $b_t2 0 $b_tm
+    rusage traniter tranpoints
     meas tran b_ip avg v(bbi_p) from=$b_t1 to=$b_t2
     meas tran b_in avg v(bbi_n) from=$b_t1 to=$b_t2
     meas tran b_qp avg v(bbq_p) from=$b_t1 to=$b_t2

@@ -68,6 +68,7 @@ reset
 save v(bbi_p)
 option method=gear
 tran 20n 6.5u 2.5u 20n
+rusage traniter tranpoints
 linearize v(bbi_p)
 let s_v = v(bbi_p)
 let s_i = -150e-6 + 300e-6 * (time - 2.5e-6) / 4e-6

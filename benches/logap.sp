@@ -76,6 +76,7 @@ alterparam rf_on = 0
 reset
 save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo0b) v(xdut.lo1b) v(xdut.lo2b) v(xdut.lo3b) v(lg_cm) v(lg_gn) v(lg_gp)
 tran 1p $lg_stops 0 $lg_tmaxs
+rusage traniter tranpoints
 * the vectors above stay in the plot before the transient
 let lg_f = @vflo[dc]
 let lg_vd = @vvddref[dc]

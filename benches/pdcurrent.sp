@@ -16,6 +16,7 @@ reset
 save i(vdda) i(vddlo)
 option method=gear
 tran 10n 12u 0 50n
+rusage traniter tranpoints
 meas tran d_ia avg i(vdda) from=10u to=12u
 meas tran d_il avg i(vddlo) from=10u to=12u
 let i_pd_ua = -(d_ia + d_il) * 1e6

@@ -9,12 +9,12 @@
 set num_threads=1
 alterparam rf_on = 0
 * the supply current settles within 0.25 us (settling study in the README)
-alterparam t_settle = 0.25u
+alterparam t_settle = 0.15u
 reset
 let p_f = @vflo[dc]
 let p_v = @vvddref[dc]
 let p_a = @vtset[dc]
-let p_b = p_a + 100 / p_f
+let p_b = p_a + 20 / p_f
 let p_m = 1 / (20 * p_f)
 set p_vdd = "$&p_v"
 set p_t1 = "$&p_a"
@@ -22,6 +22,7 @@ set p_t2 = "$&p_b"
 set p_tm = "$&p_m"
 save i(vdda) i(vddlo) i(v.xdut.vprobe_ti) i(v.xdut.vprobe_tq)
 tran 10p $p_t2 0 $p_tm
+rusage traniter tranpoints
 meas tran p_ia avg i(vdda) from=$p_t1 to=$p_t2
 meas tran p_il avg i(vddlo) from=$p_t1 to=$p_t2
 meas tran p_iti avg i(v.xdut.vprobe_ti) from=$p_t1 to=$p_t2

@@ -1,35 +1,68 @@
-* Input-match measurement of the pudrx s11 benches (s11.sp; s11short.sp, the short run of
-* the planted fault F4), after dut.inc, stimulus.inc and trim_search.inc and a control
-* block that sets s11_cycles (the window, in LO periods).
-* The RF tone at f_lo runs at 0 and 180 deg; after t_settle the RF pin's voltage and the
-* current into it (through the DC block) are resolved at f_lo over the window, by
-* integrating v cos and v sin over the simulator's own time points (no finer time step
-* than the LO benches' T/20 is imposed: the phasors need none). Only the differences
-* between the two runs count, so LO feedthrough and upconverted offsets, which do not
-* change sign with the tone, drop out: Z_in = dV / dI,
-* s11_db = 20 log10 |(Z_in - 50) / (Z_in + 50)|. With no tone dV and dI are zero and S11
-* is undefined: the bench then prints s11_defined = 0 and no s11_db.
-* ngspice's default step control, with the KLU solver (the same equations; at tt the gain
-* moved by -0.02 dB and S11 by 0.05 dB against Sparse 1.3, for about a tenth less time;
-* over the corners the gains moved at most 0.06 dB and S11 up to 0.6 dB, at ss_cold).
-* A charge tolerance of 1e-13 C took 41 % fewer iterations but moved the blocker's gain
-* drop at ss_hot from 0.21 to 0.65 dB and S11 at tt by 1.6 dB (design notes).
+* -----------------------------------------------------------------------------
+* s11.inc  input match from the 0/180 deg tone pair
+* -----------------------------------------------------------------------------
+* Needs s11_cycles (the window, in LO periods) set before it. Only the differences
+* between the two runs count, so LO feedthrough and upconverted offsets, which do
+* not follow the tone, drop out (design review F4): Z_in = dV / dI at f_lo.
+.include preset.inc
 .options klu
 .control
 set num_threads=1
-let m_f = @vflo[dc]
-let m_a = @vtset[dc]
-let m_b = m_a + $s11_cycles / m_f
-let m_m = 1 / (20 * m_f)
+
+* ---- windows ---------------------------------------------------------------
+let m_f  = @vflo[dc]
+let m_a1 = @vtset[dc]
+let m_b1 = m_a1 + $s11_cycles / m_f
+let m_a2 = 0.05e-6
+let m_b2 = m_a2 + $s11_cycles / m_f
+let m_m  = 1 / (20 * m_f)
 set m_fs = "$&m_f"
-set m_t1 = "$&m_a"
-set m_t2 = "$&m_b"
 set m_tm = "$&m_m"
+set m_t1_0   = "$&m_a1"
+set m_t2_0   = "$&m_b1"
+set m_t1_180 = "$&m_a2"
+set m_t2_180 = "$&m_b2"
+save v(rf) i(vrfi) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(xdut.bi_p) v(xdut.bi_n) v(xdut.bq_p) v(xdut.bq_n) v(rfc)
+
+* ---- operating point, held as it is for the first run ----------------------
+alterparam lo_ss = 1
+alterparam rf_ph = 0
+reset
+op
+let m_h1 = v(bbi_p)
+let m_h2 = v(bbi_n)
+let m_h3 = v(bbq_p)
+let m_h4 = v(bbq_n)
+let m_h5 = v(xdut.bi_p)
+let m_h6 = v(xdut.bi_n)
+let m_h7 = v(xdut.bq_p)
+let m_h8 = v(xdut.bq_n)
+let m_h9 = v(rf)
+let m_h10 = v(rfc)
+alterparam pre_oip = $&m_h1
+alterparam pre_oin = $&m_h2
+alterparam pre_oqp = $&m_h3
+alterparam pre_oqn = $&m_h4
+alterparam pre_xip = $&m_h5
+alterparam pre_xin = $&m_h6
+alterparam pre_xqp = $&m_h7
+alterparam pre_xqn = $&m_h8
+alterparam pre_rf = $&m_h9
+alterparam pre_rfc = $&m_h10
+
+* ---- tone at 0 deg, then at 180 deg from the first run's state exchanged ---
 foreach m_ph 0 180
+  if $m_ph eq 0
+    set m_t1 = $m_t1_0
+    set m_t2 = $m_t2_0
+  else
+    set m_t1 = $m_t1_180
+    set m_t2 = $m_t2_180
+  end
   alterparam rf_ph = $m_ph
   reset
-  save v(rf) i(vrfi)
   tran 10p $m_t2 0 $m_tm
+  rusage traniter tranpoints
   let m_vc = v(rf) * cos(2 * pi * $m_fs * time)
   let m_vs = v(rf) * sin(2 * pi * $m_fs * time)
   let m_ic = i(vrfi) * cos(2 * pi * $m_fs * time)
@@ -38,7 +71,17 @@ foreach m_ph 0 180
   meas tran m_vi integ m_vs from=$m_t1 to=$m_t2
   meas tran m_ir integ m_ic from=$m_t1 to=$m_t2
   meas tran m_ii integ m_is from=$m_t1 to=$m_t2
-  let m_w = 2 / ($m_t2 - $m_t1)
+  meas tran m_ip avg v(bbi_p) from=$m_t1 to=$m_t2
+  meas tran m_in avg v(bbi_n) from=$m_t1 to=$m_t2
+  meas tran m_qp avg v(bbq_p) from=$m_t1 to=$m_t2
+  meas tran m_qn avg v(bbq_n) from=$m_t1 to=$m_t2
+  meas tran m_xip avg v(xdut.bi_p) from=$m_t1 to=$m_t2
+  meas tran m_xin avg v(xdut.bi_n) from=$m_t1 to=$m_t2
+  meas tran m_xqp avg v(xdut.bq_p) from=$m_t1 to=$m_t2
+  meas tran m_xqn avg v(xdut.bq_n) from=$m_t1 to=$m_t2
+  meas tran m_rf avg v(rf) from=$m_t1 to=$m_t2
+  meas tran m_rfc avg v(rfc) from=$m_t1 to=$m_t2
+  let m_w  = 2 / ($m_t2 - $m_t1)
   let m_vr = m_vr * m_w
   let m_vi = -m_vi * m_w
   let m_ir = m_ir * m_w
@@ -47,21 +90,34 @@ foreach m_ph 0 180
   set m_vi_{$m_ph} = "$&m_vi"
   set m_ir_{$m_ph} = "$&m_ir"
   set m_ii_{$m_ph} = "$&m_ii"
+  alterparam pre_oip = $&m_in
+  alterparam pre_oin = $&m_ip
+  alterparam pre_oqp = $&m_qn
+  alterparam pre_oqn = $&m_qp
+  alterparam pre_xip = $&m_xin
+  alterparam pre_xin = $&m_xip
+  alterparam pre_xqp = $&m_xqn
+  alterparam pre_xqn = $&m_xqp
+  alterparam pre_rf = $&m_rf
+  alterparam pre_rfc = $&m_rfc
 end
+
+* ---- figures -----------------------------------------------------------------
 let m_dvr = $m_vr_0 - $m_vr_180
 let m_dvi = $m_vi_0 - $m_vi_180
 let m_dir = $m_ir_0 - $m_ir_180
 let m_dii = $m_ii_0 - $m_ii_180
 let m_den = m_dir^2 + m_dii^2
 let m_num = m_dvr^2 + m_dvi^2
-* defined only where the current difference stands clear of nothing: with the tone on it
-* is about 2 x 60 uA; the floor is 1 nA
-let s11_defined = (m_den gt 1e-18) * (m_num gt 0)
+* S11 is defined only where the current difference stands clear of what the
+* tone-free residue of the exchanged start leaves (about 0.4 uA); with the
+* -40 dBm tone it is about 2 x 60 uA. Floor 10 uA.
+let s11_defined = (m_den gt 1e-10) * (m_num gt 0)
 echo "s11_defined = $&s11_defined"
 if s11_defined gt 0
   let zin_re = (m_dvr * m_dir + m_dvi * m_dii) / m_den
   let zin_im = (m_dvi * m_dir - m_dvr * m_dii) / m_den
-  let m_g = sqrt(((zin_re - 50)^2 + zin_im^2) / ((zin_re + 50)^2 + zin_im^2))
+  let m_g    = sqrt(((zin_re - 50)^2 + zin_im^2) / ((zin_re + 50)^2 + zin_im^2))
   let s11_db = 20 * log10(m_g)
   echo "s11_db = $&s11_db"
   echo "zin_re_ohm = $&zin_re"

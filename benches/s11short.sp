@@ -1,6 +1,8 @@
-* pudrx input-match check, short: the s11 measurement of benches/s11.inc at tt over 20 LO
-* cycles after 0.2 us, for the planted fault of design review F4 (make s11-check): with the
-* tone on S11 is defined; with the tone off (the fault's patch) it must come out undefined.
+* pudrx input-match check, short: S11 at tt after 0.2 us
+* -----------------------------------------------------------------------------
+* s11short.sp  short S11 run for make s11-check (design review F4)
+* -----------------------------------------------------------------------------
+* With the tone on S11 is defined; with the tone off it must come out undefined.
 .include dut.inc
 .include stimulus.inc
 .include trim_search.inc

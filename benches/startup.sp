@@ -18,6 +18,7 @@ reset
 save i(v.xdut.vprobe_r)
 option method=gear
 tran 5n 12u 0 20n
+rusage traniter tranpoints
 let s_ir = i(v.xdut.vprobe_r)
 meas tran s_irf avg i(v.xdut.vprobe_r) from=11.5u to=12u
 let s_k = vector(length(time))

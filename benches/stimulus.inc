@@ -11,6 +11,12 @@
 .param t_edge = 75p
 .param t_buf = 320p
 .param lo_run = 1
+* lo_ss = 1 starts LOQ_N high: every switch is off in the operating point and phase 0
+* follows at once, so the LO runs in its own pattern from the first quarter and a run
+* preset near its settled state gets no start-up kick (preset.inc). A switch that is
+* on in the operating point returns channel charge at its first turn-off that it never
+* drew. lo_ss = 0 starts every clock low.
+.param lo_ss = 0
 * clock period: t_lo when running; held (lo_run = 0), 1 s, so that the idle clocks put no
 * breakpoints into long transients
 .param t_per = {t_lo + (1 - lo_run)}
@@ -38,7 +44,7 @@ vtset TSET 0 {t_settle}
 vloip LOI_P 0 PULSE({ip_dc*vdd} {vdd*(lo_run+(1-lo_run)*ip_dc)} 0 {t_edge} {t_edge} {t_per/2-t_edge} {t_per})
 vloqp LOQ_P 0 PULSE({qp_dc*vdd} {vdd*(lo_run+(1-lo_run)*qp_dc)} {t_lo/4} {t_edge} {t_edge} {t_per/2-t_edge} {t_per})
 vloin LOI_N 0 PULSE({in_dc*vdd} {vdd*(lo_run+(1-lo_run)*in_dc)} {t_lo/2} {t_edge} {t_edge} {t_per/2-t_edge} {t_per})
-vloqn LOQ_N 0 PULSE({qn_dc*vdd} {vdd*(lo_run+(1-lo_run)*qn_dc)} {3*t_lo/4} {t_edge} {t_edge} {t_per/2-t_edge} {t_per})
+vloqn LOQ_N 0 PULSE({vdd*((1-lo_run)*qn_dc+lo_run*lo_ss)} {vdd*((1-lo_run)*qn_dc+lo_run*(1-lo_ss))} {t_lo/4+(1-lo_ss)*t_lo/2} {t_edge} {t_edge} {t_per/2-t_edge} {t_per})
 * RF source: tone at f_lo and blocker at f_lo + f_boff, 50 ohm, DC block, pad
 vrf RFS 0 SIN(0 {vs_rf} {f_lo} 0 0 {ph_rf})
 vblk RFB RFS SIN(0 {vs_blk} {f_lo+f_boff} 0 0 0)

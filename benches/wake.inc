@@ -21,6 +21,7 @@ reset
 save i(v.xdut.vprobe_r) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
 option method=gear
 tran 5n 40u 0 20n
+rusage traniter tranpoints
 let w_ir = i(v.xdut.vprobe_r)
 let w_ci = (v(bbi_p) + v(bbi_n)) / 2
 let w_cq = (v(bbq_p) + v(bbq_n)) / 2

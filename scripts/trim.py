@@ -46,6 +46,7 @@ reset
 save i(v.xdut.vprobe_ti) i(v.xdut.vprobe_tq)
 option method=gear
 tran 10n 3u 0 20n
+rusage traniter tranpoints
 meas tran q_ii avg i(v.xdut.vprobe_ti) from=2u to=3u
 meas tran q_iq avg i(v.xdut.vprobe_tq) from=2u to=3u
 let q_ii_ma = q_ii * 1e3
