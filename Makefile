@@ -13,6 +13,7 @@
 #                        the blocks (bench modelparams): model/params/CORNER.txt
 #   make model-check     the model's own runs at each corner from model/params: 1 MHz IF
 #                        response, blocker sweep and B1dB, filtering profile, noise figure
+#   make b1db            B1dB of the transistors (outside CI) and of the model at each corner
 #   make curves          the transistor runs behind the datasheet's curves (outside CI)
 #   make datasheet       doc/datasheet.md and its plots from the last runs
 SHELL := /bin/bash
@@ -23,7 +24,7 @@ SIM := signoff sim $(CONFIG)
 LO ?= 433MHz
 CODE ?=
 
-.PHONY: typ trim corners test spec layout layout-block lvs pex pex-netlist layout-png s11-check model-params model-check curves datasheet help
+.PHONY: typ trim corners test spec layout layout-block lvs pex pex-netlist layout-png s11-check model-params model-check b1db curves datasheet help
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 help:
@@ -123,6 +124,18 @@ model-check:
 	  echo "== model at $$c (model/params/$$c.txt)"; \
 	  $(REC) python3 scripts/model_run.py --params model/params/$$c.txt --out build/model/$$c --print-curves || exit 1; \
 	done
+
+# B1dB at the four corners: the transistors' gain drop (bench b1db, one deck a corner: the
+# two runs without the blocker, then two a level, 3 or 4 levels around each corner's 1 dB
+# point), three corners at a time, beside the model's sweep from model/params/.
+# Outside CI: 36 transients of 0.48 us of the receiver with the LO running.
+B1DB_LEVELS := tt:-3:2:3 ss_cold:-2:2:4 ss_hot:-3:2:4 ff_hot:-5:1:3
+b1db: pex-netlist
+	@for c in $(CORNERS); do test -s model/params/$$c.txt || \
+	  { echo "make b1db: model/params/$$c.txt missing (make model-params)" >&2; exit 1; }; done
+	echo $(B1DB_LEVELS) | tr ' ' '\n' | xargs -P 3 -I{} sh -c 'IFS=:; set -- {}; \
+	  $(SIM) b1db --corner $$1 --at b1_lo=$$2 --at b1_step=$$3 --at b1_n=$$4 --out build/signoff/b1dbsweep_$$1'
+	python3 scripts/b1db.py
 
 # The transistor runs behind the datasheet's curves, at tt (the blocker also at ff_hot) on
 # the extracted core, outside CI; each through `scripts/datasheet.py record`, which writes

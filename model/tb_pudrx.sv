@@ -39,7 +39,9 @@
 //            outputs' linear interpolation between steps) cancels the beat.
 //            gain_drop_db = CG without minus CG with; blocker_sweep.csv;
 //            gain_drop_6dbm_db and b1db_dbm (first level where the drop reaches
-//            1 dB, linear in dB between sweep points).
+//            1 dB, linear in dB between sweep points); vddt_shift_6dbm_mv and
+//            cm_shift_6dbm_mv, the I TIA's rail and the outputs' common mode at
+//            -6 dBm against no blocker.
 //   profile  -40 dBm tone at offsets 10^(5 + i/8) Hz, i = 0..24 (0.1 to 100 MHz),
 //            and at 21.65 MHz; I path gain from V_s/2 to the differential
 //            amplitude, correlated over whole periods (at least 1 us; each
@@ -94,6 +96,7 @@ module tb_tone #(
   input  int         ka,               // first step of the window, counted from the release
   input  real        w,                // window in steps (whole when correlating)
   output real        avg_i, avg_q, avg_cm,              // window averages (V)
+  output real        avg_vt,                            // I TIA's rail deviation, averaged (V)
   output real        di_re, di_im, dq_re, dq_im,        // complex amplitudes at f (V)
   output real        itia_pd, pd_out, itia_on,          // i_tia and BBI_P in PD, i_tia at the end
   output real        trace [NTRACE]                     // differential I output from the release
@@ -111,7 +114,7 @@ module tb_tone #(
 
   longint k0;                          // grid step of the release
   int  k, kend, j, nfull, n;
-  real t, th, tb, vi, vq, vc, wk, phi, si, sq, sc, ci_re, ci_im, cq_re, cq_im;
+  real t, th, tb, vi, vq, vc, wk, phi, si, sq, sc, sv, ci_re, ci_im, cq_re, cq_im;
 
   initial begin
     seg_done = 0;
@@ -119,7 +122,7 @@ module tb_tone #(
     forever begin
       wait (seg != seg_done);
       if (on) begin
-        si = 0.0; sq = 0.0; sc = 0.0;
+        si = 0.0; sq = 0.0; sc = 0.0; sv = 0.0;
         ci_re = 0.0; ci_im = 0.0; cq_re = 0.0; cq_im = 0.0;
         nfull = int'($floor(w));
         phi   = w - real'(nfull);
@@ -152,7 +155,7 @@ module tb_tone #(
               else if (j < nfull)  wk = 1.0;
               else if (j == nfull) wk = 0.5 + phi * (1.0 - 0.5 * phi);
               else                 wk = 0.5 * phi * phi;
-              si += wk * vi; sq += wk * vq; sc += wk * vc;
+              si += wk * vi; sq += wk * vq; sc += wk * vc; sv += wk * dut.vs[0];
             end
           end else if (j >= 0 && j < n) begin
             th = 2.0 * PI * f * t;
@@ -167,6 +170,7 @@ module tb_tone #(
           avg_i  = si / w;
           avg_q  = sq / w;
           avg_cm = sc / w;
+          avg_vt = sv / w;
         end else begin
           di_re = 2.0 * ci_re / n; di_im = 2.0 * ci_im / n;
           dq_re = 2.0 * cq_re / n; dq_im = 2.0 * cq_im / n;
@@ -329,7 +333,7 @@ module tb_pudrx #(
   bit  ch_on [2];
   real ch_a [2], ch_ph [2], ch_f [2], ch_b [2], ch_w [2];
   int  ch_kpd [2], ch_ka [2];
-  real r_avg_i [2], r_avg_q [2], r_avg_cm [2];
+  real r_avg_i [2], r_avg_q [2], r_avg_cm [2], r_avg_vt [2];
   real r_di_re [2], r_di_im [2], r_dq_re [2], r_dq_im [2];
   real r_itia_pd [2], r_pd_out [2], r_itia_on [2];
   real trace [NTRACE];
@@ -339,14 +343,14 @@ module tb_pudrx #(
     .seg(seg), .seg_done(seg_done[0]), .trim(trim), .dt_ps(dt_ps), .dt(dt),
     .on(ch_on[0]), .a(ch_a[0]), .ph(ch_ph[0]), .f(ch_f[0]), .b(ch_b[0]),
     .kpd(ch_kpd[0]), .ka(ch_ka[0]), .w(ch_w[0]),
-    .avg_i(r_avg_i[0]), .avg_q(r_avg_q[0]), .avg_cm(r_avg_cm[0]),
+    .avg_i(r_avg_i[0]), .avg_q(r_avg_q[0]), .avg_cm(r_avg_cm[0]), .avg_vt(r_avg_vt[0]),
     .di_re(r_di_re[0]), .di_im(r_di_im[0]), .dq_re(r_dq_re[0]), .dq_im(r_dq_im[0]),
     .itia_pd(r_itia_pd[0]), .pd_out(r_pd_out[0]), .itia_on(r_itia_on[0]), .trace(trace));
   tb_tone #(.NTRACE(1)) chb (
     .seg(seg), .seg_done(seg_done[1]), .trim(trim), .dt_ps(dt_ps), .dt(dt),
     .on(ch_on[1]), .a(ch_a[1]), .ph(ch_ph[1]), .f(ch_f[1]), .b(ch_b[1]),
     .kpd(ch_kpd[1]), .ka(ch_ka[1]), .w(ch_w[1]),
-    .avg_i(r_avg_i[1]), .avg_q(r_avg_q[1]), .avg_cm(r_avg_cm[1]),
+    .avg_i(r_avg_i[1]), .avg_q(r_avg_q[1]), .avg_cm(r_avg_cm[1]), .avg_vt(r_avg_vt[1]),
     .di_re(r_di_re[1]), .di_im(r_di_im[1]), .dq_re(r_dq_re[1]), .dq_im(r_dq_im[1]),
     .itia_pd(r_itia_pd[1]), .pd_out(r_pd_out[1]), .itia_on(r_itia_on[1]), .trace(trace_b));
 
@@ -482,13 +486,15 @@ module tb_pudrx #(
 
   task run_blocker;
     localparam int NLEV = 31;          // -20 .. +10 dBm
-    real vs, cg0, lev [NLEV], drop [NLEV], b1db;
+    real vs, cg0, lev [NLEV], drop [NLEV], b1db, cm0, vt0, cm6, vt6;
     int  fd, found, j6;
     vs = emf(-40.0);
     dc_channel(0, vs, 0.0, 0.0);
     dc_channel(1, vs, PI, 0.0);
     run_segment();
     cg0 = cg_db(vs);
+    cm0 = 0.5 * (r_avg_cm[0] + r_avg_cm[1]);
+    vt0 = 0.5 * (r_avg_vt[0] + r_avg_vt[1]);
     fd = open_csv("blocker_sweep.csv");
     $fdisplay(fd, "blk_dbm,gain_drop_db");
     j6 = -1;
@@ -500,6 +506,10 @@ module tb_pudrx #(
       run_segment();
       drop[j] = cg0 - cg_db(vs);
       $fdisplay(fd, "%.1f,%.5f", lev[j], drop[j]);
+      if (j == j6) begin
+        cm6 = 0.5 * (r_avg_cm[0] + r_avg_cm[1]);
+        vt6 = 0.5 * (r_avg_vt[0] + r_avg_vt[1]);
+      end
     end
     $fclose(fd);
     if (j6 < 0) $fatal(1, "tb_pudrx: -6 dBm is not a level of the sweep");
@@ -516,6 +526,8 @@ module tb_pudrx #(
     $display("conv_gain_blk_ref_db = %.4f", cg0);
     $display("gain_drop_6dbm_db = %.4f", drop[j6]);
     $display("b1db_dbm = %.3f", b1db);
+    $display("vddt_shift_6dbm_mv = %.3f", (vt6 - vt0) * 1.0e3);
+    $display("cm_shift_6dbm_mv = %.3f", (cm6 - cm0) * 1.0e3);
   endtask
 
   task run_profile;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench of pudrx (row model_gain, stretch row nf_blocker), run by signoff as a command bench.
+"""Model bench of pudrx (rows model_gain, model_b1db, stretch row nf_blocker), run by signoff as a command bench.
 
 For the corner that signoff sets up ($SIGNOFF_HEADER: models, temperature, supply, seed;
 $SIGNOFF_NETLIST: the listed cells, the drawn core from its extraction), this script
@@ -12,13 +12,20 @@ $SIGNOFF_NETLIST: the listed cells, the drawn core from its extraction), this sc
      Y from 10 kHz to 1 GHz: R_F and C_F from the feedback admittance Y_F = -Y_12, C_BB
      from Y_11 + Y_12, the amplifier's transconductance g_m = Y_21 - Y_12 (A0 = g_m / G_O,
      its pole f_g where |g_m| falls by 3 dB) and the output's G_O + s C_O = Y_22 + Y_12;
-     a DC sweep of differential input current gives the amplifier's transfer, whose
-     unloaded output (R_F's current taken out through G_O) against -A0 v_x sets the limit
-     L(u) = u / (1 + |u / V|^P)^(1/P) on each side (V and P fitted where the incremental
-     gain falls from 98 % to 20 %); .noise with R_th' = 200 + 4 R_sw at each input (the
+     .noise with R_th' = 200 + 4 R_sw at each input (the
      noise bench's source) gives the output noise density, from which the amplifier's
      input-referred density E_N follows once R_th' and R_F are taken out through the
      two-port;
+   - inverter, rail and CMFB (each TIA, LO held): the operating point (VDDT, the gates,
+     the outputs); then, with the gates, the outputs and VDDT forced there, VDDT's
+     capacitance C_T (AC, 1 MHz), the rail source's output conductance G_S and the CMFB's
+     input current against VDDT (7 points of +-30 mV) and against the outputs' common
+     mode (+-150 mV): G_CMT, G_CM and its limit I_CM; one TIA half alone, its gate,
+     output and rail forced, gives each inverter device's current over gate (+-0.15 V),
+     output (0 to VDDT) and rail (three values), to which the device law of the model
+     is fitted (I_S, V_T0, n, lam, V_K, and gam for the PMOS); the follower's gain a_f
+     and the residual output conductance G_res then make the law's small-signal g_m and
+     output conductance at rest the two-port's;
    - mixer: R_sw of phase 0 held on (as the gain bench measures it); then, with the LO
      running and the four baseband nodes held at their V_CM, the switch current's
      average with a differential offset on BI_P / BI_N gives R_th, so the effective
@@ -32,6 +39,8 @@ $SIGNOFF_NETLIST: the listed cells, the drawn core from its extraction), this sc
 4. prints gain_error_db = |CG model - CG transistors| (row model_gain), nf_blocker_db
    (stretch row), both gains, nf_db without the blocker and every parameter.
 
+With --b1db (row model_b1db) it measures the parameters but T_WAKE (no wake run; the
+blocker's sweep does not use it) and runs the model's blocker sweep alone: b1db_dbm.
 It exits non-zero when a simulation fails or a figure is missing.
 """
 import math
@@ -93,11 +102,11 @@ def need(fig, *keys):
 
 
 # ---------------------------------------------------------------- TIA and R_sw deck
-# Probes: AC currents into a TIA's inputs (m_*in) or outputs (m_*out), differential; a DC
-# current between the inputs for the transfer; R_th' at the I inputs for .noise only
+# Probes: AC currents into a TIA's inputs (m_*in) or outputs (m_*out), differential;
+# R_th' at the I inputs for .noise only
 # (1 Tohm when off), AC-grounded through 1 F so that their DC stays free.
 TIA_DECK = """
-.param m_iin = 0 m_iout = 0 m_qin = 0 m_qout = 0 m_idc = 0 m_qdc = 0 m_rth = 1e12
+.param m_iin = 0 m_iout = 0 m_qin = 0 m_qout = 0 m_rth = 1e12
 iminp 0 xdut.bi_p DC 0 AC {m_iin}
 iminn 0 xdut.bi_n DC 0 AC {-m_iin}
 imonp 0 bbi_p DC 0 AC {m_iout}
@@ -106,8 +115,6 @@ iqinp 0 xdut.bq_p DC 0 AC {m_qin}
 iqinn 0 xdut.bq_n DC 0 AC {-m_qin}
 iqonp 0 bbq_p DC 0 AC {m_qout}
 iqonn 0 bbq_n DC 0 AC {-m_qout}
-imdc xdut.bi_n xdut.bi_p DC {m_idc}
-iqdc xdut.bq_n xdut.bq_p DC {m_qdc}
 rmthp xdut.bi_p MTHP {m_rth}
 cmthp MTHP 0 1
 rmthn xdut.bi_n MTHN {m_rth}
@@ -183,22 +190,15 @@ foreach m_f {freqs}
   echo "{tag}_{zo}im_$m_f = $&m_a4"
 end
 """
-TIA_DC = """alterparam m_{tag}in = 0
-alterparam m_{tag}out = 0
-reset
-dc {src} -180u 180u 3u
-wrdata model_dc_{tag}.txt v(xdut.b{tag}_p) v(bb{tag}_p)
-"""
 
 
 def tia_deck():
     freqs = " ".join(A_FREQS)
     paths = ""
-    for tag, src in (("i", "imdc"), ("q", "iqdc")):
+    for tag in ("i", "q"):
         paths += TIA_OP.format(tag=tag)
         paths += TIA_PORT.format(tag=tag, into_in=1, into_out=0, zx="z11", zo="z21", freqs=freqs)
         paths += TIA_PORT.format(tag=tag, into_in=0, into_out=1, zx="z12", zo="z22", freqs=freqs)
-        paths += TIA_DC.format(tag=tag, src=src)
     body = TIA_DECK.replace("{tia}", paths).replace("{root}", str(ROOT))
     return deck("tia", body)
 
@@ -257,6 +257,182 @@ def mixer_deck(vi, vq, settle=10, cycles=20):
     return deck("mixer", body)
 
 
+# ---------------------------------------------------------------- inverter, rail and CMFB deck
+# Each TIA with the LO held (every switch off) and the tone off: first its own operating
+# point, then its nets forced through 0.1 mohm from sources set to that point (1 Tohm while
+# free): both inverters' gates, both outputs and the rail VDDT. Swept: the inverter
+# devices' currents over gate and output at three rail voltages; the rail source's current
+# and the CMFB's input current (through R_F, from the inputs' shift) over VDDT; the CMFB's
+# over the outputs' common mode; VDDT's capacitance from an AC run at 1 MHz.
+INV_DECK = """
+.param f_r = 1e12 f_g0 = 0.5 f_y0 = 0.5 f_t0 = 1.0
+.include {root}/benches/trim_search.inc
+.control
+set num_threads=1
+alterparam lo_run = 0
+alterparam rf_on = 0
+{tias}.endc
+"""
+INV_FORCE = """vfg{tag} FG{tag} 0 {{f_g0}}
+rfg{tag}p FG{tag} {gp} {{f_r}}
+rfg{tag}n FG{tag} {gn} {{f_r}}
+vfy{tag} FY{tag} 0 {{f_y0}}
+rfy{tag}p FY{tag} bb{tag}_p {{f_r}}
+rfy{tag}n FY{tag} bb{tag}_n {{f_r}}
+vft{tag} FT{tag} 0 DC {{f_t0}} AC 1
+rft{tag} FT{tag} {vt} {{f_r}}
+"""
+INV_RUN = """* {tag} TIA: free operating point, then forced
+save v({vt}) v({gp}) v(bb{tag}_p) v(xdut.b{tag}_p) v(xdut.b{tag}_n) v({vcmt})
+save v(FG{tag}) v(FY{tag}) v(FT{tag}) {ip_dev} {in_dev} {irs_dev} i(vft{tag})
+alterparam f_r = 1e12
+reset
+op
+let n_t0 = v({vt})
+let n_g0 = v({gp})
+let n_y0 = v(bb{tag}_p)
+let n_x0 = v(xdut.b{tag}_p)
+let n_ip = {ip}
+let n_in = {in}
+let n_is = {irs}
+echo "{tag}_inv_vt0 = $&n_t0"
+echo "{tag}_inv_g0 = $&n_g0"
+echo "{tag}_inv_y0 = $&n_y0"
+echo "{tag}_inv_x0 = $&n_x0"
+echo "{tag}_inv_ip0 = $&n_ip"
+echo "{tag}_inv_in0 = $&n_in"
+echo "{tag}_inv_is0 = $&n_is"
+let n_ya = n_y0 - 0.15
+let n_yc = n_y0 + 0.15
+set n_t0 = "$&n_t0"
+set n_g0 = "$&n_g0"
+set n_y0 = "$&n_y0"
+set n_ya = "$&n_ya"
+set n_yc = "$&n_yc"
+alterparam f_g0 = $n_g0
+alterparam f_y0 = $n_y0
+alterparam f_t0 = $n_t0
+alterparam f_r = 1e-4
+reset
+op
+let n_ip = {ip}
+let n_in = {in}
+echo "{tag}_inv_ip0f = $&n_ip"
+echo "{tag}_inv_in0f = $&n_in"
+ac lin 1 1e6 1e6
+let n_ct = -imag(i(vft{tag})) / (2 * pi * 1e6)
+echo "{tag}_rail_ct = $&n_ct"
+foreach n_k 1 2 3 4 5 6 7
+  let n_tt = $n_t0 + 0.01 * ($n_k - 4)
+  set n_tts = "$&n_tt"
+  alter vft{tag} dc = $n_tts
+  op
+  let n_is = {irs}
+  let n_xc = (v(xdut.b{tag}_p) + v(xdut.b{tag}_n)) / 2
+  let n_vc = v({vcmt})
+  echo "{tag}_rail_t_$n_k = $n_tts"
+  echo "{tag}_rail_is_$n_k = $&n_is"
+  echo "{tag}_rail_xc_$n_k = $&n_xc"
+  echo "{tag}_rail_vc_$n_k = $&n_vc"
+end
+alter vft{tag} dc = $n_t0
+dc vfy{tag} $n_ya $n_yc 0.005
+wrdata model_cmfb_{tag}.txt v(FY{tag}) v(xdut.b{tag}_p) v(xdut.b{tag}_n)
+alterparam f_r = 1e12
+"""
+
+
+# The inverter's two devices over gate, output and rail: one TIA half of the schematic
+# (circuits/pudrx_tia.spice, the devices the I TIA's extraction holds too) alone, its gate,
+# output and rail forced, its input and feedback left out; written per rail voltage.
+DEV_DECK = """
+vdd VDD 0 {vdd}
+vg G 0 0.5
+vy Y 0 0.5
+vt T 0 1.0
+xh X Y T 0 0 0 VDD 0 pudrx_tia_half
+rg G xh.g 1e-4
+.control
+set num_threads=1
+save v(G) v(Y) v(T) @m.xh.xn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xh.xp.msky130_fd_pr__pfet_01v8_lvt[id]
+{runs}.endc
+"""
+DEV_RUN = """alter vt dc = {t}
+dc vg {ga} {gb} 0.005 vy 0 {yb} 0.01
+let d_in = abs(@m.xh.xn.msky130_fd_pr__nfet_01v8_lvt[id])
+let d_ip = abs(@m.xh.xp.msky130_fd_pr__pfet_01v8_lvt[id])
+wrdata model_dev_{tag}_{k}.txt v(G) v(Y) v(T) d_ip d_in
+"""
+
+
+def dev_deck(tag, vt0, g0, vdd):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    runs = "".join(DEV_RUN.format(t=f"{t:.6f}", ga=f"{g0 - 0.2:.6f}", gb=f"{g0 + 0.2:.6f}",
+                                  yb=f"{vt0 + 0.04:.6f}", tag=tag, k=k)
+                   for k, t in enumerate((vt0 - 0.04, vt0, vt0 + 0.02), 1))
+    path = folder() / f"model_dev_{tag}.sp"
+    path.write_text("\n".join([
+        f"* pudrx model bench, {tag} TIA inverter devices (scripts/model.py)",
+        f".include {header}", f".include {netlist}",
+        DEV_DECK.replace("{vdd}", f"{vdd:.6f}").replace("{runs}", runs), ".end", ""]))
+    return path
+
+
+def tia_nets(tag, netlist):
+    """The nets and device probes of one TIA: the I TIA from the drawn core (its
+    extraction names nets x1_n and numbers devices, so the inverter devices and the rail
+    source are found by their terminals), the Q TIA from its schematic."""
+    if tag == "q":
+        base = "xdut.xtiaq"
+        dev = {"ip": f"{base}.xhp.xp.msky130_fd_pr__pfet_01v8_lvt",
+               "in": f"{base}.xhp.xn.msky130_fd_pr__nfet_01v8_lvt",
+               "irs": f"{base}.xrl.xrs.msky130_fd_pr__pfet_01v8"}
+        nets = {"vt": f"{base}.vddt", "gp": f"{base}.xhp.g", "gn": f"{base}.xhn.g",
+                "vcmt": f"{base}.vcmt"}
+    elif "xtiai_vddt" not in netlist:
+        base = "xdut.xcore.xtiai"
+        dev = {"ip": f"{base}.xhp.xp.msky130_fd_pr__pfet_01v8_lvt",
+               "in": f"{base}.xhp.xn.msky130_fd_pr__nfet_01v8_lvt",
+               "irs": f"{base}.xrl.xrs.msky130_fd_pr__pfet_01v8"}
+        nets = {"vt": f"{base}.vddt", "gp": f"{base}.xhp.g", "gn": f"{base}.xhn.g",
+                "vcmt": f"{base}.vcmt"}
+    else:
+        found = {}
+        want = {"ip": ("pfet_01v8_lvt", "xtiai_xhp_g", {"bbi_p", "xtiai_vddt"}),
+                "in": ("nfet_01v8_lvt", "xtiai_xhp_g", {"bbi_p", "vss"}),
+                "irs": ("pfet_01v8", "vbp", {"vdda_ti", "xtiai_vddt"})}
+        for line in netlist.lower().splitlines():
+            tok = line.split()
+            if len(tok) < 6 or not tok[0].startswith("x"):
+                continue
+            for key, (model, gate, ends) in want.items():
+                if tok[5] == f"sky130_fd_pr__{model}" and tok[2] == gate and {tok[1], tok[3]} == ends:
+                    if key in found:
+                        fail(f"two devices in the core's extraction fit the I TIA's {key}")
+                    found[key] = (tok[0], tok[5])
+        if len(found) != 3:
+            fail(f"the I TIA's inverter devices and rail source not found in the core's "
+                 f"extraction (found {sorted(found)})")
+        dev = {k: f"xdut.xcore.{name}.m{model}" for k, (name, model) in found.items()}
+        nets = {"vt": "xdut.xcore.xtiai_vddt", "gp": "xdut.xcore.xtiai_xhp_g",
+                "gn": "xdut.xcore.xtiai_xhn_g", "vcmt": "xdut.xcore.xtiai_vcmt"}
+    probes = {k: f"abs(@m.{v}[id])" for k, v in dev.items()}
+    probes.update({f"{k}_dev": f"@m.{v}[id]" for k, v in dev.items()})
+    return nets, probes
+
+
+def inv_deck():
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    force, runs = "", ""
+    for tag in ("i", "q"):
+        nets, probes = tia_nets(tag, netlist)
+        force += INV_FORCE.format(tag=tag, **nets)
+        runs += INV_RUN.format(tag=tag, **nets, **probes)
+    body = force + INV_DECK.replace("{root}", str(ROOT)).replace("{tias}", runs)
+    return deck("inv", body)
+
+
 WAKE_DECK = """
 .include {root}/benches/trim_search.inc
 .control
@@ -271,29 +447,6 @@ GAIN_DECK = """
 .include {root}/benches/trim_search.inc
 .include {root}/benches/gain.inc
 """
-
-
-def fit_limit(points, what):
-    """V and P of the smooth limit on one side from (excursion, relative gain) points."""
-    points = sorted(points)
-    half = None
-    for (y1, g1), (y2, g2) in zip(points, points[1:]):
-        if g1 > 0.5 >= g2:
-            half = y1 + (y2 - y1) * (g1 - 0.5) / (g1 - g2)
-            break
-    if half is None:
-        fail(f"{what}: the DC sweep does not reach half the incremental gain")
-    used = [(y, g) for y, g in points if 0.2 <= g <= 0.98 and y <= 1.2 * half]
-    if len(used) < 5:
-        fail(f"{what}: too few points between 0.98 and 0.2 of the gain")
-    best = None
-    for k in range(40, 801):
-        p = k / 20
-        v = half / (1 - 0.5 ** (p / (p + 1))) ** (1 / p)
-        err = sum((g - max(0.0, 1 - (y / v) ** p) ** (1 + 1 / p)) ** 2 for y, g in used)
-        if best is None or err < best[0]:
-            best = (err, v, p)
-    return best[1], best[2]
 
 
 # ---------------------------------------------------------------- parameters
@@ -337,33 +490,8 @@ def tia_params(fig, tag, temp_k):
     if f_g is None:
         fail(f"{tag} TIA: |g_m| does not fall to g_m0/sqrt(2) below {A_FREQS[-1]} Hz")
     a0 = gm0 / g_o
-    # DC transfer: the amplifier's unloaded output y = v_o - i_F / G_O (i_F the current
-    # R_F draws from the output) against u = -A0 (v_x - v_x0)
-    path = folder() / f"model_dc_{tag}.txt"
-    if not path.exists():
-        fail(f"{path} missing (the DC sweep did not run)")
-    rows = [list(map(float, line.split())) for line in path.read_text().split("\n") if line.strip()]
-    if len(rows) < 50:
-        fail(f"{path}: too few points")
-    vx = [r[1] for r in rows]
-    vs = [r[3] - (r[1] - r[3]) / (r_f * g_o) for r in rows]
-    i0 = min(range(len(rows)), key=lambda k: abs(rows[k][0]))
-    inc = []
-    for k in range(1, len(rows) - 1):
-        dvx = vx[k + 1] - vx[k - 1]
-        if dvx == 0:
-            fail(f"{path}: flat input at point {k}")
-        inc.append((vs[k] - vs[i0], -(vs[k + 1] - vs[k - 1]) / dvx))
-    a_dc = min(inc, key=lambda p: abs(p[0]))[1]
-    # the limit L(u) = u / (1 + |u / V|^P)^(1/P) has incremental gain
-    # g(y) = (1 - |y / V|^P)^(1 + 1/P) at output excursion y: V is the asymptote of the
-    # swing and P its sharpness. Each side is fitted to the measured g / A_dc between 0.98
-    # and 0.2, V from the half-gain point for each trial P.
-    v_up, p_up = fit_limit([(y, g / a_dc) for y, g in inc if y > 0], f"{tag} TIA, upper side")
-    v_dn, p_dn = fit_limit([(-y, g / a_dc) for y, g in inc if y < 0], f"{tag} TIA, lower side")
     p = {"A0": a0, "GO": g_o, "CO": c_o, "FG": f_g, "RF": r_f, "CF": c_f, "CBB": c_bb,
-         "VCM": need(fig, f"{tag}_vcm_out_v")[0], "VUP": v_up, "VDN": v_dn,
-         "PUP": p_up, "PDN": p_dn, "A_DC": a_dc,
+         "VCM": need(fig, f"{tag}_vcm_out_v")[0],
          "A_INPLACE": abs(ys["1e4"][1][0] / ys["1e4"][1][1])}
     if tag == "i":
         # E_N from the output noise with R_th' at each input: the resistors' parts taken
@@ -381,6 +509,189 @@ def tia_params(fig, tag, temp_k):
             fail("I TIA: the resistors' noise exceeds the measured output noise")
         p["EN"] = math.sqrt(res) / abs(t_e)
     return p
+
+
+# ---------------------------------------------------------------- inverter devices
+# Each inverter device as a forward EKV current (the reference's appendix A) times a drain
+# law: with F(u) = ln^2(1 + e^(u/2)),
+#   I = I_S F((V_GS - V_T0 - gam V_SB) / (n U_T)) (1 + lam V_DS) tanh(V_DS / V_K).
+# Separable in gate and drain: over the gate swing a blocker reaches, the drain law's shape
+# moved by under 8 % of the current, where EKV's own reverse current put the PMOS's knee
+# (L = 0.5 um, a soft one) 15 to 25 % off. The NMOS has its source on its bulk (gam = 0);
+# the PMOS's bulk is VDD, so VDDT is its source and V_SB = VDD - VDDT.
+def softplus(z):
+    return max(z, 0.0) + math.log1p(math.exp(-abs(z)))
+
+
+def ekv_f(u):
+    return softplus(u / 2) ** 2
+
+
+def device_i(p, vgs, vds, vsb, u_t):
+    i_s, v_t0, n, lam, v_k, gam = p
+    return (i_s * ekv_f((vgs - v_t0 - gam * vsb) / (n * u_t)) * (1 + lam * vds)
+            * math.tanh(vds / v_k))
+
+
+def fit_device(points, u_t, body, what):
+    """I_S, V_T0, n, lam, V_K (and gam where body) of one device from (V_GS, V_DS, V_SB, I)
+    points: Levenberg-Marquardt on the error relative to the current plus 0.1 mA (I_S on a
+    log scale), from two starting thresholds."""
+    npar = 6 if body else 5
+    i_ref = 0.1e-3
+    def resid(q):
+        p = (math.exp(q[0]),) + tuple(q[1:]) + (0.0,) * (6 - npar)
+        return [(device_i(p, vgs, vds, vsb, u_t) - i) / (abs(i) + i_ref)
+                for vgs, vds, vsb, i in points]
+    best = None
+    for v_t0 in (0.2, 0.4):
+        q = [math.log(1e-4), v_t0, 1.3, 0.3, 0.1, 0.1][:npar]
+        r = resid(q)
+        cost = sum(e * e for e in r)
+        mu = 1e-2
+        for _ in range(300):
+            jac = []
+            for k in range(npar):
+                dq = list(q)
+                h = 1e-6 * max(1.0, abs(q[k]))
+                dq[k] += h
+                jac.append([(a - b) / h for a, b in zip(resid(dq), r)])
+            jtj = [[sum(a * b for a, b in zip(jac[i], jac[j])) for j in range(npar)]
+                   for i in range(npar)]
+            jtr = [sum(a * b for a, b in zip(jac[i], r)) for i in range(npar)]
+            moved = done = False
+            while mu < 1e12:
+                m = [[jtj[i][j] + (mu * jtj[i][i] if i == j else 0.0) for j in range(npar)]
+                     for i in range(npar)]
+                trial = [a + b for a, b in zip(q, solve(m, [-x for x in jtr]))]
+                if not 0.5 < trial[2] < 4.0 or trial[4] <= 0.005:
+                    mu *= 10
+                    continue
+                rt = resid(trial)
+                ct = sum(e * e for e in rt)
+                if ct < cost:
+                    done = cost - ct < 1e-10 * cost
+                    q, r, cost, mu = trial, rt, ct, max(mu / 10, 1e-9)
+                    moved = True
+                    break
+                mu *= 10
+            if not moved or done:
+                break
+        if best is None or cost < best[0]:
+            best = (cost, q)
+    cost, q = best
+    rms = math.sqrt(cost / len(points))
+    if rms > 0.06:
+        fail(f"{what}: the device law leaves {100 * rms:.1f} % rms error")
+    return (math.exp(q[0]),) + tuple(q[1:]) + (0.0,) * (6 - npar), rms
+
+
+def solve(a, b):
+    """Gaussian elimination with partial pivoting."""
+    n = len(b)
+    m = [row[:] + [b[i]] for i, row in enumerate(a)]
+    for c in range(n):
+        k = max(range(c, n), key=lambda r: abs(m[r][c]))
+        m[c], m[k] = m[k], m[c]
+        if m[c][c] == 0:
+            fail("singular matrix in the EKV fit")
+        for r in range(c + 1, n):
+            f = m[r][c] / m[c][c]
+            for j in range(c, n + 1):
+                m[r][j] -= f * m[c][j]
+    x = [0.0] * n
+    for c in range(n - 1, -1, -1):
+        x[c] = (m[c][n] - sum(m[c][j] * x[j] for j in range(c + 1, n))) / m[c][c]
+    return x
+
+
+def read_columns(path, cols):
+    """Columns of an ngspice wrdata file (every vector written as a scale, value pair)."""
+    if not path.exists():
+        fail(f"{path} missing (its sweep did not run)")
+    rows = []
+    for line in path.read_text().splitlines():
+        if line.strip():
+            v = list(map(float, line.split()))
+            rows.append([v[2 * c + 1] for c in range(cols)])
+    if len(rows) < 10:
+        fail(f"{path}: too few points")
+    return rows
+
+
+def inv_params(fig, tag, p, temp_k, vdd):
+    """The inverter devices (EKV), the rail and the CMFB of one TIA, from the inverter
+    deck, with the inverter's gate gain and residual output conductance set so that its
+    small-signal g_m and G_O at the operating point are the two-port's (p)."""
+    u_t = K_B * temp_k / 1.602176634e-19
+    vt0, g0, y0, x0, ip0, in0 = need(fig, *(f"{tag}_inv_{k}" for k in
+                                           ("vt0", "g0", "y0", "x0", "ip0", "in0")))
+    ct = need(fig, f"{tag}_rail_ct")[0]
+    pts_n, pts_p = [], []
+    for k in (1, 2, 3):
+        for g, y, t, ip, i_n in read_columns(folder() / f"model_dev_{tag}_{k}.txt", 5):
+            # the region a blocker reaches: gate within 0.15 V of its operating point
+            if abs(g - g0) <= 0.15 + 1e-9 and 0 < y < t:
+                pts_n.append((g, y, 0.0, i_n))
+                pts_p.append((t - g, t - y, vdd - t, ip))
+    n_par, n_rms = fit_device(pts_n, u_t, False, f"{tag} TIA inverter NMOS")
+    p_par, p_rms = fit_device(pts_p, u_t, True, f"{tag} TIA inverter PMOS")
+    # small signal at the operating point, by differences: the current into the output
+    h = 1e-4
+    def i_out(g, y, t):
+        return (device_i(p_par, t - g, t - y, vdd - t, u_t)
+                - device_i(n_par, g, y, 0.0, u_t))
+    gm = -(i_out(g0 + h, y0, vt0) - i_out(g0 - h, y0, vt0)) / (2 * h)
+    gds = -(i_out(g0, y0 + h, vt0) - i_out(g0, y0 - h, vt0)) / (2 * h)
+    a_f = p["A0"] * p["GO"] / gm
+    g_res = p["GO"] - gds
+    # rail source: its current and output conductance over VDDT
+    rail = [[need(fig, f"{tag}_rail_{q}_{k}")[0] for q in ("t", "is", "xc", "vc")]
+            for k in range(1, 8)]
+    def slope(rows, xc, yc, x0_):
+        near = sorted(rows, key=lambda r: abs(r[xc] - x0_))[:5]
+        n = len(near)
+        mx = sum(r[xc] for r in near) / n
+        my = sum(r[yc] for r in near) / n
+        sxx = sum((r[xc] - mx) ** 2 for r in near)
+        return sum((r[xc] - mx) * (r[yc] - my) for r in near) / sxx
+    g_s = -slope(rail, 0, 1, vt0)
+    # CMFB: the current it puts into each input leaves through R_F, so it is the inputs'
+    # shift over R_F; against the outputs' common mode (VDDT held) and against VDDT
+    cm = read_columns(folder() / f"model_cmfb_{tag}.txt", 3)
+    cm_i = [(r[0], ((r[1] + r[2]) / 2 - r[0]) / p["RF"]) for r in cm]
+    g_cm = slope([list(r) for r in cm_i], 0, 1, y0)
+    i_cm0 = min(cm_i, key=lambda r: abs(r[0] - y0))[1]
+    # I_CM: the tanh's asymptote through the sweep's two ends (0.15 V either side)
+    ends = [(abs(y - y0), abs(i - i_cm0)) for y, i in (cm_i[0], cm_i[-1])]
+    i_end = sum(i for _, i in ends) / 2
+    d_end = sum(d for d, _ in ends) / 2
+    if not 0 < i_end < g_cm * d_end:
+        fail(f"{tag} TIA: the CMFB's current does not bend over the sweep")
+    lo, hi = i_end, 1e3 * i_end
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if mid * math.tanh(g_cm * d_end / mid) < i_end:
+            lo = mid
+        else:
+            hi = mid
+    i_cmmax = math.sqrt(lo * hi)
+    rail_cm = [(r[0], (r[2] - y0) / p["RF"]) for r in rail]
+    g_cmt = -slope([list(r) for r in rail_cm], 0, 1, vt0)
+    k_t = slope(rail, 0, 3, vt0)
+    if not (g_s > 0 and ct > 0 and g_cm > 0 and i_cmmax > 0):
+        fail(f"{tag} TIA: rail or CMFB parameter non-positive (G_S {g_s:g}, C_T {ct:g}, "
+             f"G_CM {g_cm:g}, I_CM {i_cmmax:g})")
+    return {"VT0": vt0, "VG0": g0, "VY0": y0, "AF": a_f, "GRES": g_res,
+            "ISN": n_par[0], "VTN": n_par[1], "NN": n_par[2], "LN": n_par[3], "VKN": n_par[4],
+            "ISP": p_par[0], "VTP": p_par[1], "NP": p_par[2], "LP": p_par[3], "VKP": p_par[4],
+            "GBP": p_par[5],
+            "GS": g_s, "CT": ct, "GCM": g_cm, "GCMT": g_cmt, "ICM": i_cmmax,
+            "check": {"ip0_ma": ip0 * 1e3, "in0_ma": in0 * 1e3,
+                      "ip0_law_ma": device_i(p_par, vt0 - g0, vt0 - y0, vdd - vt0, u_t) * 1e3,
+                      "in0_law_ma": device_i(n_par, g0, y0, 0.0, u_t) * 1e3,
+                      "rms_n": n_rms, "rms_p": p_rms, "gm_law": gm, "gds_law": gds,
+                      "k_t": k_t, "x0": x0, "i_cm0": i_cm0}}
 
 
 def mixer_params(fig, r_sw):
@@ -414,16 +725,46 @@ def mixer_params(fig, r_sw):
             "KV_WINDOWS": math.sin(math.pi * duty) / (math.pi * duty)}
 
 
+TIA_KEYS = ("A0", "GO", "CO", "FG", "RF", "CF", "CBB", "VCM", "VT0", "VG0", "AF", "GRES",
+            "ISN", "VTN", "NN", "LN", "VKN", "ISP", "VTP", "NP", "LP", "VKP", "GBP",
+            "GS", "CT", "GCM", "GCMT", "ICM")
+
+
+def run_model(tests):
+    """The model's tests (scripts/model_run.py) on this run's parameters; its figures."""
+    proc = subprocess.run([sys.executable, str(ROOT / "scripts/model_run.py"),
+                           "--params", str(folder() / "model_params.txt"),
+                           "--out", str(folder() / "model"), "--tests", ",".join(tests)],
+                          capture_output=True, text=True)
+    (folder() / "model_run.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        fail(f"the model's run failed; see {folder() / 'model_run.log'}")
+    model = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", proc.stdout, re.M):
+        try:
+            model[name] = float(value)
+        except ValueError:
+            fail(f"unparsed model figure: {name} = {value}")
+    return model
+
+
 def main():
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--params-only", action="store_true",
                     help="measure and print the parameters; no transistor gain, no model")
+    ap.add_argument("--b1db", action="store_true",
+                    help="the parameters B1dB needs (no wake run), then the model's blocker "
+                         "sweep alone: b1db_dbm (row model_b1db)")
     args = ap.parse_args()
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temp_c):
         fail("SIGNOFF_TEMP is not set (run through signoff)")
     temp_k = temp_c + 273.15
+
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        fail("SIGNOFF_VDD is not set (run through signoff)")
 
     tia = ngspice(tia_deck())
     r_sw, icore = need(tia, "rsw_ohm", "icore")
@@ -431,14 +772,21 @@ def main():
     p_q = tia_params(tia, "q", temp_k)
     vi, vq = need(tia, "i_vcm_in_v", "q_vcm_in_v")
     mix = mixer_params(ngspice(mixer_deck(vi, vq)), r_sw)
-    wake = ngspice(deck("wake", WAKE_DECK.replace("{root}", str(ROOT))))
-    t_wake = need(wake, "t_wake_us")[0] * 1e-6
+    inv = ngspice(inv_deck())
+    for tag, p in (("i", p_i), ("q", p_q)):
+        ngspice(dev_deck(tag, need(inv, f"{tag}_inv_vt0")[0], need(inv, f"{tag}_inv_g0")[0], vdd))
+        p.update(inv_params(inv, tag, p, temp_k, vdd))
+    if args.b1db:
+        t_wake = 0.0          # the blocker's sweep does not depend on it; not measured here
+    else:
+        wake = ngspice(deck("wake", WAKE_DECK.replace("{root}", str(ROOT))))
+        t_wake = need(wake, "t_wake_us")[0] * 1e-6
 
     params = {"RS": R_S, "RSW": r_sw, "DUTY": mix["DUTY"], "KV": mix["KV"],
-              "TEMP_K": temp_k, "ICORE": icore, "T_WAKE": t_wake,
+              "TEMP_K": temp_k, "ICORE": icore, "T_WAKE": t_wake, "VDD": vdd,
               "F_LO": 433e6, "TRIM": need(tia, "trim")[0]}
     for tag, p in (("I", p_i), ("Q", p_q)):
-        for key in ("A0", "GO", "CO", "FG", "RF", "CF", "CBB", "VCM", "VUP", "VDN", "PUP", "PDN"):
+        for key in TIA_KEYS:
             params[f"{tag}_{key}"] = p[key]
     # the Q TIA is the same circuit as the I TIA; its noise is taken as the I TIA's
     params["I_EN"] = params["Q_EN"] = p_i["EN"]
@@ -453,27 +801,20 @@ def main():
     print(f"p_rth = {mix['RTH']:.6g}")
     print(f"p_kv_windows = {mix['KV_WINDOWS']:.6g}")
     for tag, p in (("i", p_i), ("q", p_q)):
-        print(f"p_{tag}_a_dc = {p['A_DC']:.6g}")
         print(f"p_{tag}_a_inplace = {p['A_INPLACE']:.6g}")
+        for key, value in p["check"].items():
+            print(f"c_{tag}_{key} = {value:.6g}")
     if args.params_only:
+        return
+    if args.b1db:
+        model = run_model(["blocker"])
+        print(f"gain_drop_6dbm_db = {need(model, 'gain_drop_6dbm_db')[0]:.4f}")
+        print(f"b1db_dbm = {need(model, 'b1db_dbm')[0]:.3f}")
         return
 
     cg_tr = need(ngspice(deck("gain", GAIN_DECK.replace("{root}", str(ROOT)))),
                  "conv_gain_db")[0]
-    out = folder() / "model"
-    proc = subprocess.run([sys.executable, str(ROOT / "scripts/model_run.py"),
-                           "--params", str(folder() / "model_params.txt"),
-                           "--out", str(out), "--tests", "gain,nf"],
-                          capture_output=True, text=True)
-    (folder() / "model_run.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        fail(f"the model's run failed; see {folder() / 'model_run.log'}")
-    model = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", proc.stdout, re.M):
-        try:
-            model[name] = float(value)
-        except ValueError:
-            fail(f"unparsed model figure: {name} = {value}")
+    model = run_model(["gain", "nf"])
     cg_model, nf, nf_blk = need(model, "conv_gain_db", "nf_db", "nf_blocker_db")
     print(f"cg_transistor_db = {cg_tr:.4f}")
     print(f"cg_model_db = {cg_model:.4f}")

@@ -54,7 +54,8 @@ DEFAULT_TESTS = ("gain", "if", "blocker", "profile", "nf")
 FIGURES = {
     "gain": ("conv_gain_db", "conv_gain_eq_db", "dvi_mv", "dvq_mv", "vcm_v", "i_tia_ma"),
     "if": ("gain_if_db", "gain_if_q_db", "iq_phase_deg", "iq_gain_imbalance_db"),
-    "blocker": ("conv_gain_blk_ref_db", "gain_drop_6dbm_db", "b1db_dbm"),
+    "blocker": ("conv_gain_blk_ref_db", "gain_drop_6dbm_db", "b1db_dbm", "vddt_shift_6dbm_mv",
+                "cm_shift_6dbm_mv"),
     "profile": ("gain_0m1_db", "bw_3db_mhz", "rej_21m65_db"),
     "nf": ("nf_db", "nf_blocker_db", "nf_record_us", "vn_out_i_nv_rthz"),
     "wake": ("i_tia_pd_ua", "pd_out_v", "wake_out_us", "i_tia_wake_ma"),
@@ -62,8 +63,10 @@ FIGURES = {
 CURVES = {"blocker": (("blocker_sweep.csv", 31),), "profile": (("profile.csv", 26),)}
 
 # parameters the model reads (pudrx.sv); any other name in a file is an error
-TIA_KEYS = ("A0", "GO", "CO", "FG", "RF", "CF", "CBB", "VCM", "VUP", "VDN", "PUP", "PDN", "EN")
-REQUIRED = ("RSW", "DUTY", "TEMP_K", "ICORE", "T_WAKE") + tuple(
+TIA_KEYS = ("A0", "GO", "CO", "FG", "RF", "CF", "CBB", "VCM", "EN", "VT0", "VG0", "AF", "GRES",
+            "ISN", "VTN", "NN", "LN", "VKN", "ISP", "VTP", "NP", "LP", "VKP", "GBP",
+            "GS", "CT", "GCM", "GCMT", "ICM")
+REQUIRED = ("RSW", "DUTY", "TEMP_K", "ICORE", "T_WAKE", "VDD") + tuple(
     f"{p}_{k}" for p in ("I", "Q") for k in TIA_KEYS)
 OPTIONAL = ("RS", "KV", "VCM_PD", "F_LO", "TRIM")   # TRIM: the testbench's code for i_tia
 NF_RECORD = 2.0e-3
