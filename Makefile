@@ -107,7 +107,7 @@ layout-png: layout
 # signoff, on the extracted core), copied into model/params/ (generated files, committed).
 CORNERS := tt ss_cold ss_hot ff_hot
 model-params: pex-netlist
-	signoff sim $(CONFIG) modelparams --corner $(subst $(space),$(comma),$(CORNERS)) -j 4 --out build/signoff/modelparams
+	signoff sim $(CONFIG) modelparams --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out build/signoff/modelparams
 	@mkdir -p model/params
 	@for c in $(CORNERS); do \
 	  f=build/signoff/modelparams/spec/modelparams/$$c/model_params.txt; \
@@ -126,10 +126,10 @@ model-check:
 	done
 
 # B1dB at the four corners: the transistors' gain drop (bench b1db, one deck a corner: the
-# two runs without the blocker, then two a level, 3 or 4 levels around each corner's 1 dB
+# two runs without the blocker, then two a level, 3 levels around each corner's 1 dB
 # point), three corners at a time, beside the model's sweep from model/params/.
-# Outside CI: 36 transients of 0.48 us of the receiver with the LO running.
-B1DB_LEVELS := tt:-3:2:3 ss_cold:-2:2:4 ss_hot:-3:2:4 ff_hot:-5:1:3
+# Outside CI: 32 transients of 0.48 us of the receiver with the LO running.
+B1DB_LEVELS := tt:-3:2:3 ss_cold:-2:2:3 ss_hot:-3:2:3 ff_hot:-5:1:3
 b1db: pex-netlist
 	@for c in $(CORNERS); do test -s model/params/$$c.txt || \
 	  { echo "make b1db: model/params/$$c.txt missing (make model-params)" >&2; exit 1; }; done
