@@ -34,7 +34,7 @@
 // Parameters are read at time 0 from plusargs +NAME=value (SI units). Required:
 //   RSW, DUTY, TEMP_K, ICORE, T_WAKE, VDD, and for each TIA, prefix I_ and Q_:
 //   A0, GO, CO, FG, RF, CF, CBB, VCM, EN (the two-port and noise), VT0, VG0, AF,
-//   GRES, ISN, VTN, NN, LN, VKN, ISP, VTP, NP, LP, VKP, GBP (the inverter), GS, CT
+//   GRES, ISN, VTN, NN, LN, VKN, MN, ISP, VTP, NP, LP, VKP, MP, GBP (the inverter), GS, CT
 //   (the rail), GCM, GCMT, ICM (the CMFB)
 // Optional: RS (50), CDC (100e-12, the RF port's DC block), KV (sin(pi d)/(pi d)
 //   unless given > 0), VCM_PD (each TIA's V_CM), F_LO (printed only), DT (0.5e-9).
@@ -74,7 +74,7 @@ module pudrx_model #(
   real vcm [0:1], e_n [0:1], vcm_pd [0:1];
   real vt0 [0:1], vg0 [0:1], a_f [0:1], g_res [0:1], g_s [0:1], c_t [0:1];
   real g_cm [0:1], g_cmt [0:1], i_cmx [0:1];
-  real dev_n [0:1][0:5], dev_p [0:1][0:5];   // I_S, V_T0, n, lam, V_K, gam
+  real dev_n [0:1][0:6], dev_p [0:1][0:6];   // I_S, V_T0, n, lam, V_K, m, gam
   longint dt_ps, t_wake_ps;
 
   function real req(input string name);
@@ -124,13 +124,15 @@ module pudrx_model #(
       dev_n[p][2] = req({pfx[p], "NN"});
       dev_n[p][3] = req({pfx[p], "LN"});
       dev_n[p][4] = req({pfx[p], "VKN"});
-      dev_n[p][5] = 0.0;
+      dev_n[p][5] = req({pfx[p], "MN"});
+      dev_n[p][6] = 0.0;
       dev_p[p][0] = req({pfx[p], "ISP"});
       dev_p[p][1] = req({pfx[p], "VTP"});
       dev_p[p][2] = req({pfx[p], "NP"});
       dev_p[p][3] = req({pfx[p], "LP"});
       dev_p[p][4] = req({pfx[p], "VKP"});
-      dev_p[p][5] = req({pfx[p], "GBP"});
+      dev_p[p][5] = req({pfx[p], "MP"});
+      dev_p[p][6] = req({pfx[p], "GBP"});
       g_s[p]   = req({pfx[p], "GS"});
       c_t[p]   = req({pfx[p], "CT"});
       g_cm[p]  = req({pfx[p], "GCM"});
@@ -177,7 +179,8 @@ module pudrx_model #(
   // The inverter: its PMOS from the rail VDDT = V_T0 + v, its NMOS from VSS, each
   // as a forward EKV current times a drain law,
   //   I(V_GS, V_DS, V_SB) = I_S F((V_GS - V_T0 - gam V_SB) / (n U_T))
-  //                         (1 + lam V_DS) tanh(V_DS / V_K),  F(u) = ln^2(1 + e^(u/2)),
+  //                         (1 + lam V_DS) r / (1 + |r|^m)^(1/m),  r = V_DS / V_K,
+  //   F(u) = ln^2(1 + e^(u/2)),
   //   i_P = I(VDDT - G, VDDT - v_o, VDD - VDDT),  i_N = I(G, v_o, 0),
   //   i_inv = (i_P - i_P0) - (i_N - i_N0), the currents taken from their values
   //   at rest. The output's room is in the drain laws: up, VDDT - v_o; down, v_o.
@@ -227,22 +230,26 @@ module pudrx_model #(
   task automatic device(input int p, input bit is_p, input real vgs, input real vds,
                         input real vsb, output real i, output real di_g, output real di_d,
                         output real di_b);
-    real i_s, v_t, n, lam, v_k, gam, u, l, f, df, th, dr;
+    real i_s, v_t, n, lam, v_k, m, gam, u, l, f, df, r, e, sh, dr, ddr;
     i_s = is_p ? dev_p[p][0] : dev_n[p][0];
     v_t = is_p ? dev_p[p][1] : dev_n[p][1];
     n   = is_p ? dev_p[p][2] : dev_n[p][2];
     lam = is_p ? dev_p[p][3] : dev_n[p][3];
     v_k = is_p ? dev_p[p][4] : dev_n[p][4];
-    gam = is_p ? dev_p[p][5] : dev_n[p][5];
+    m   = is_p ? dev_p[p][5] : dev_n[p][5];
+    gam = is_p ? dev_p[p][6] : dev_n[p][6];
     u    = (vgs - v_t - gam * vsb) / (n * u_t);
     l    = softplus(0.5 * u);
     f    = l * l;
     df   = l / (1.0 + $exp(-0.5 * u));               // F'(u)
-    th   = (vds > 20.0 * v_k) ? 1.0 : ((vds < -20.0 * v_k) ? -1.0 : $tanh(vds / v_k));
-    dr   = (1.0 + lam * vds) * th;
+    r    = vds / v_k;
+    e    = ((r < 0.0) ? -r : r) ** m;
+    sh   = (1.0 + e) ** (1.0 / m);
+    dr   = (1.0 + lam * vds) * r / sh;               // drain law
+    ddr  = lam * r / sh + (1.0 + lam * vds) / (v_k * sh * (1.0 + e));
     i    = i_s * f * dr;
     di_g = i_s * df / (n * u_t) * dr;
-    di_d = i_s * f * (lam * th + (1.0 + lam * vds) * (1.0 - th * th) / v_k);
+    di_d = i_s * f * ddr;
     di_b = -gam * di_g;
   endtask
 

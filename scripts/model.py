@@ -342,25 +342,26 @@ alterparam f_r = 1e12
 """
 
 
-# The inverter's two devices over gate, output and rail: one TIA half of the schematic
-# (circuits/pudrx_tia.spice, the devices the I TIA's extraction holds too) alone, its gate,
-# output and rail forced, its input and feedback left out; written per rail voltage.
+# The inverter's two devices over gate, output and rail, alone, their terminals forced:
+# for the I TIA the P half's two devices as the core's extraction writes them (the merged
+# fingers carry 10 to 12 % more PMOS and less NMOS current than the schematic's at the
+# same bias), for the Q TIA those of the schematic's half (circuits/pudrx_tia.spice).
+# Written per rail voltage.
 DEV_DECK = """
 vdd VDD 0 {vdd}
 vg G 0 0.5
 vy Y 0 0.5
 vt T 0 1.0
-xh X Y T 0 0 0 VDD 0 pudrx_tia_half
-rg G xh.g 1e-4
+{devices}
 .control
 set num_threads=1
-save v(G) v(Y) v(T) @m.xh.xn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xh.xp.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(G) v(Y) v(T) {probe_n} {probe_p}
 {runs}.endc
 """
 DEV_RUN = """alter vt dc = {t}
 dc vg {ga} {gb} 0.005 vy 0 {yb} 0.01
-let d_in = abs(@m.xh.xn.msky130_fd_pr__nfet_01v8_lvt[id])
-let d_ip = abs(@m.xh.xp.msky130_fd_pr__pfet_01v8_lvt[id])
+let d_in = abs({probe_n})
+let d_ip = abs({probe_p})
 wrdata model_dev_{tag}_{k}.txt v(G) v(Y) v(T) d_ip d_in
 """
 
@@ -368,15 +369,49 @@ wrdata model_dev_{tag}_{k}.txt v(G) v(Y) v(T) d_ip d_in
 def dev_deck(tag, vt0, g0, vdd):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
+    lines = tia_devices(tag, Path(netlist).read_text())
+    if lines is None:
+        devices = "xh X Y T 0 0 0 VDD 0 pudrx_tia_half\nrg G xh.g 1e-4"
+        probes = {"probe_n": "@m.xh.xn.msky130_fd_pr__nfet_01v8_lvt[id]",
+                  "probe_p": "@m.xh.xp.msky130_fd_pr__pfet_01v8_lvt[id]"}
+    else:
+        (n_model, n_par), (p_model, p_par) = lines
+        devices = f"xdn Y G 0 0 {n_model} {n_par}\nxdp Y G T VDD {p_model} {p_par}"
+        probes = {"probe_n": f"@m.xdn.m{n_model}[id]", "probe_p": f"@m.xdp.m{p_model}[id]"}
     runs = "".join(DEV_RUN.format(t=f"{t:.6f}", ga=f"{g0 - 0.2:.6f}", gb=f"{g0 + 0.2:.6f}",
-                                  yb=f"{vt0 + 0.04:.6f}", tag=tag, k=k)
+                                  yb=f"{vt0 + 0.04:.6f}", tag=tag, k=k, **probes)
                    for k, t in enumerate((vt0 - 0.04, vt0, vt0 + 0.02), 1))
+    body = (DEV_DECK.replace("{vdd}", f"{vdd:.6f}").replace("{devices}", devices)
+            .replace("{probe_n}", probes["probe_n"]).replace("{probe_p}", probes["probe_p"])
+            .replace("{runs}", runs))
     path = folder() / f"model_dev_{tag}.sp"
     path.write_text("\n".join([
         f"* pudrx model bench, {tag} TIA inverter devices (scripts/model.py)",
-        f".include {header}", f".include {netlist}",
-        DEV_DECK.replace("{vdd}", f"{vdd:.6f}").replace("{runs}", runs), ".end", ""]))
+        f".include {header}", f".include {netlist}", body, ".end", ""]))
     return path
+
+
+def tia_devices(tag, netlist):
+    """(model, parameters) of the I TIA's P-half inverter NMOS and PMOS as the core's
+    extraction writes them; None for the Q TIA and for a core simulated from its
+    schematic, whose half subcircuit the deck uses instead."""
+    if tag == "q" or "xtiai_vddt" not in netlist:
+        return None
+    want = {"n": ("nfet_01v8_lvt", {"bbi_p", "vss"}), "p": ("pfet_01v8_lvt", {"bbi_p", "xtiai_vddt"})}
+    found = {}
+    for line in netlist.splitlines():
+        tok = line.split()
+        low = [t.lower() for t in tok]
+        if len(tok) < 7 or not low[0].startswith("x") or low[2] != "xtiai_xhp_g":
+            continue
+        for key, (model, ends) in want.items():
+            if low[5] == f"sky130_fd_pr__{model}" and {low[1], low[3]} == ends:
+                if key in found:
+                    fail(f"two devices in the core's extraction fit the I TIA's inverter {key}")
+                found[key] = (low[5], " ".join(tok[6:]))
+    if len(found) != 2:
+        fail("the I TIA's inverter devices not found in the core's extraction")
+    return found["n"], found["p"]
 
 
 def tia_nets(tag, netlist):
@@ -513,12 +548,16 @@ def tia_params(fig, tag, temp_k):
 
 # ---------------------------------------------------------------- inverter devices
 # Each inverter device as a forward EKV current (the reference's appendix A) times a drain
-# law: with F(u) = ln^2(1 + e^(u/2)),
-#   I = I_S F((V_GS - V_T0 - gam V_SB) / (n U_T)) (1 + lam V_DS) tanh(V_DS / V_K).
+# law with a knee of its own sharpness: with F(u) = ln^2(1 + e^(u/2)), r = V_DS / V_K,
+#   I = I_S F((V_GS - V_T0 - gam V_SB) / (n U_T)) (1 + lam V_DS) r / (1 + |r|^m)^(1/m).
 # Separable in gate and drain: over the gate swing a blocker reaches, the drain law's shape
 # moved by under 8 % of the current, where EKV's own reverse current put the PMOS's knee
 # (L = 0.5 um, a soft one) 15 to 25 % off. The NMOS has its source on its bulk (gam = 0);
 # the PMOS's bulk is VDD, so VDDT is its source and V_SB = VDD - VDDT.
+# What compresses the gain is how g_m and the output conductance vary over the blocker's
+# swing, so the fit takes both slopes with the current: fitted to the current alone, the
+# law's output conductance rose 2.9 % over the transistors' swing at ss_hot, -3 dBm, where
+# the devices' own rose 7.6 %.
 def softplus(z):
     return max(z, 0.0) + math.log1p(math.exp(-abs(z)))
 
@@ -528,28 +567,50 @@ def ekv_f(u):
 
 
 def device_i(p, vgs, vds, vsb, u_t):
-    i_s, v_t0, n, lam, v_k, gam = p
+    i_s, v_t0, n, lam, v_k, m, gam = p
+    r = vds / v_k
     return (i_s * ekv_f((vgs - v_t0 - gam * vsb) / (n * u_t)) * (1 + lam * vds)
-            * math.tanh(vds / v_k))
+            * r / (1 + abs(r) ** m) ** (1 / m))
 
 
-def fit_device(points, u_t, body, what):
-    """I_S, V_T0, n, lam, V_K (and gam where body) of one device from (V_GS, V_DS, V_SB, I)
-    points: Levenberg-Marquardt on the error relative to the current plus 0.1 mA (I_S on a
-    log scale), from two starting thresholds."""
-    npar = 6 if body else 5
-    i_ref = 0.1e-3
+GATE_WINDOW = 0.1      # V either side of the gate's operating point: what a blocker reaches
+H_G, H_Y = 0.005, 0.01  # the device deck's grid steps, V
+
+
+def fit_device(grid, bias, u_t, body, what):
+    """I_S, V_T0, n, lam, V_K, m (and gam where body) of one device from its grid
+    {(g, y, t): I} (gate, output, rail), bias(g, y, t) = (V_GS, V_DS, V_SB):
+    Levenberg-Marquardt on the current's error relative to the current plus 0.1 mA and on
+    the errors of its two slopes (differences over the grid's steps) relative to the slope
+    plus 0.05 mS (output) or 2 mS (gate), within GATE_WINDOW of the gate's operating
+    point g0 and 0.1 V of either rail; from two starting thresholds."""
+    g0 = grid["g0"]
+    pts, slopes = [], []
+    for (g, y, t), i in grid["i"].items():
+        if abs(g - g0) > GATE_WINDOW + 1e-9 or not 0 < y < t:
+            continue
+        pts.append((bias(g, y, t), i))
+        if 0.1 < y < t - 0.1:
+            for (ku, kd, h, ref) in (((g, round(y + H_Y, 4), t), (g, round(y - H_Y, 4), t), 2 * H_Y, 0.05e-3),
+                                     ((round(g + H_G, 4), y, t), (round(g - H_G, 4), y, t), 2 * H_G, 2e-3)):
+                if ku in grid["i"] and kd in grid["i"]:
+                    slopes.append((bias(*ku), bias(*kd), h, (grid["i"][ku] - grid["i"][kd]) / h, ref))
+    npar = 7 if body else 6
+    def unpack(q):
+        return (math.exp(q[0]),) + tuple(q[1:6]) + ((q[6],) if body else (0.0,))
     def resid(q):
-        p = (math.exp(q[0]),) + tuple(q[1:]) + (0.0,) * (6 - npar)
-        return [(device_i(p, vgs, vds, vsb, u_t) - i) / (abs(i) + i_ref)
-                for vgs, vds, vsb, i in points]
+        p = unpack(q)
+        r = [(device_i(p, *v, u_t) - i) / (abs(i) + 0.1e-3) for v, i in pts]
+        r += [((device_i(p, *vu, u_t) - device_i(p, *vd, u_t)) / h - d) / (abs(d) + ref)
+              for vu, vd, h, d, ref in slopes]
+        return r
     best = None
     for v_t0 in (0.2, 0.4):
-        q = [math.log(1e-4), v_t0, 1.3, 0.3, 0.1, 0.1][:npar]
+        q = [math.log(1e-4), v_t0, 1.3, 0.3, 0.1, 2.0, 0.1][:npar]
         r = resid(q)
         cost = sum(e * e for e in r)
         mu = 1e-2
-        for _ in range(300):
+        for _ in range(200):
             jac = []
             for k in range(npar):
                 dq = list(q)
@@ -564,13 +625,13 @@ def fit_device(points, u_t, body, what):
                 m = [[jtj[i][j] + (mu * jtj[i][i] if i == j else 0.0) for j in range(npar)]
                      for i in range(npar)]
                 trial = [a + b for a, b in zip(q, solve(m, [-x for x in jtr]))]
-                if not 0.5 < trial[2] < 4.0 or trial[4] <= 0.005:
+                if not 0.5 < trial[2] < 4.0 or trial[4] <= 0.005 or not 0.3 < trial[5] < 20:
                     mu *= 10
                     continue
                 rt = resid(trial)
                 ct = sum(e * e for e in rt)
                 if ct < cost:
-                    done = cost - ct < 1e-10 * cost
+                    done = cost - ct < 1e-9 * cost
                     q, r, cost, mu = trial, rt, ct, max(mu / 10, 1e-9)
                     moved = True
                     break
@@ -580,10 +641,12 @@ def fit_device(points, u_t, body, what):
         if best is None or cost < best[0]:
             best = (cost, q)
     cost, q = best
-    rms = math.sqrt(cost / len(points))
+    p = unpack(q)
+    rms = math.sqrt(sum((device_i(p, *v, u_t) - i) ** 2 / (abs(i) + 0.1e-3) ** 2
+                        for v, i in pts) / len(pts))
     if rms > 0.06:
-        fail(f"{what}: the device law leaves {100 * rms:.1f} % rms error")
-    return (math.exp(q[0]),) + tuple(q[1:]) + (0.0,) * (6 - npar), rms
+        fail(f"{what}: the device law leaves {100 * rms:.1f} % rms error in the current")
+    return p, rms
 
 
 def solve(a, b):
@@ -627,15 +690,17 @@ def inv_params(fig, tag, p, temp_k, vdd):
     vt0, g0, y0, x0, ip0, in0 = need(fig, *(f"{tag}_inv_{k}" for k in
                                            ("vt0", "g0", "y0", "x0", "ip0", "in0")))
     ct = need(fig, f"{tag}_rail_ct")[0]
-    pts_n, pts_p = [], []
+    grid_n = {"g0": g0, "i": {}}
+    grid_p = {"g0": g0, "i": {}}
     for k in (1, 2, 3):
         for g, y, t, ip, i_n in read_columns(folder() / f"model_dev_{tag}_{k}.txt", 5):
-            # the region a blocker reaches: gate within 0.15 V of its operating point
-            if abs(g - g0) <= 0.15 + 1e-9 and 0 < y < t:
-                pts_n.append((g, y, 0.0, i_n))
-                pts_p.append((t - g, t - y, vdd - t, ip))
-    n_par, n_rms = fit_device(pts_n, u_t, False, f"{tag} TIA inverter NMOS")
-    p_par, p_rms = fit_device(pts_p, u_t, True, f"{tag} TIA inverter PMOS")
+            key = (round(g, 4), round(y, 4), round(t, 5))
+            grid_n["i"][key] = i_n
+            grid_p["i"][key] = ip
+    n_par, n_rms = fit_device(grid_n, lambda g, y, t: (g, y, 0.0), u_t, False,
+                              f"{tag} TIA inverter NMOS")
+    p_par, p_rms = fit_device(grid_p, lambda g, y, t: (t - g, t - y, vdd - t), u_t, True,
+                              f"{tag} TIA inverter PMOS")
     # small signal at the operating point, by differences: the current into the output
     h = 1e-4
     def i_out(g, y, t):
@@ -684,8 +749,9 @@ def inv_params(fig, tag, p, temp_k, vdd):
              f"G_CM {g_cm:g}, I_CM {i_cmmax:g})")
     return {"VT0": vt0, "VG0": g0, "VY0": y0, "AF": a_f, "GRES": g_res,
             "ISN": n_par[0], "VTN": n_par[1], "NN": n_par[2], "LN": n_par[3], "VKN": n_par[4],
+            "MN": n_par[5],
             "ISP": p_par[0], "VTP": p_par[1], "NP": p_par[2], "LP": p_par[3], "VKP": p_par[4],
-            "GBP": p_par[5],
+            "MP": p_par[5], "GBP": p_par[6],
             "GS": g_s, "CT": ct, "GCM": g_cm, "GCMT": g_cmt, "ICM": i_cmmax,
             "check": {"ip0_ma": ip0 * 1e3, "in0_ma": in0 * 1e3,
                       "ip0_law_ma": device_i(p_par, vt0 - g0, vt0 - y0, vdd - vt0, u_t) * 1e3,
@@ -726,7 +792,7 @@ def mixer_params(fig, r_sw):
 
 
 TIA_KEYS = ("A0", "GO", "CO", "FG", "RF", "CF", "CBB", "VCM", "VT0", "VG0", "AF", "GRES",
-            "ISN", "VTN", "NN", "LN", "VKN", "ISP", "VTP", "NP", "LP", "VKP", "GBP",
+            "ISN", "VTN", "NN", "LN", "VKN", "MN", "ISP", "VTP", "NP", "LP", "VKP", "MP", "GBP",
             "GS", "CT", "GCM", "GCMT", "ICM")
 
 

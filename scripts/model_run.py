@@ -64,7 +64,7 @@ CURVES = {"blocker": (("blocker_sweep.csv", 31),), "profile": (("profile.csv", 2
 
 # parameters the model reads (pudrx.sv); any other name in a file is an error
 TIA_KEYS = ("A0", "GO", "CO", "FG", "RF", "CF", "CBB", "VCM", "EN", "VT0", "VG0", "AF", "GRES",
-            "ISN", "VTN", "NN", "LN", "VKN", "ISP", "VTP", "NP", "LP", "VKP", "GBP",
+            "ISN", "VTN", "NN", "LN", "VKN", "MN", "ISP", "VTP", "NP", "LP", "VKP", "MP", "GBP",
             "GS", "CT", "GCM", "GCMT", "ICM")
 REQUIRED = ("RSW", "DUTY", "TEMP_K", "ICORE", "T_WAKE", "VDD") + tuple(
     f"{p}_{k}" for p in ("I", "Q") for k in TIA_KEYS)
