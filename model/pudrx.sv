@@ -68,7 +68,7 @@ module pudrx_model #(
   localparam real T0  = 290.0;          // noise-figure reference temperature (K)
 
   // ---------------------------------------------------------------- parameters
-  real rs, rsw, duty, kv_arg, temp_k, icore, t_wake, f_lo, vcm_pd_arg, dt, vdd;
+  real rs, c_dc, rsw, duty, kv_arg, temp_k, icore, t_wake, f_lo, vcm_pd_arg, dt, vdd;
   // per TIA: index 0 = I TIA (halves I_P, I_N), 1 = Q TIA (halves Q_P, Q_N)
   real a0 [0:1], g_o [0:1], c_o [0:1], f_g [0:1], r_f [0:1], c_f [0:1], c_bb [0:1];
   real vcm [0:1], e_n [0:1], vcm_pd [0:1];
@@ -163,7 +163,7 @@ module pudrx_model #(
   //   C_DC v_c' = -sum_k (V_th,k + v_c - x_k) / R_th,
   // so the baseband common mode is held at high frequency and free at DC, as the
   // TIAs' self-bias and CMFB set it.
-  real kv, rth, c_dc;
+  real kv, rth;
   real vc, vc1, vc_pred, i_rf;          // v_c at steps n and n-1, its prediction, sum of currents
 
   // ---------------------------------------------------------------- TIA halves
