@@ -133,7 +133,7 @@ B1DB_LEVELS := tt:-3:2:3 ss_cold:-2:2:3 ss_hot:-3:2:3 ff_hot:-5:1:3
 b1db: pex-netlist
 	@for c in $(CORNERS); do test -s model/params/$$c.txt || \
 	  { echo "make b1db: model/params/$$c.txt missing (make model-params)" >&2; exit 1; }; done
-	echo $(B1DB_LEVELS) | tr ' ' '\n' | xargs -P 3 -I{} sh -c 'IFS=:; set -- {}; \
+	echo $(B1DB_LEVELS) | tr ' ' '\n' | xargs -P 3 -I{} sh -c 'set -- $$(echo {} | tr : " "); \
 	  $(SIM) b1db --corner $$1 --at b1_lo=$$2 --at b1_step=$$3 --at b1_n=$$4 --out build/signoff/b1dbsweep_$$1'
 	python3 scripts/b1db.py
 
