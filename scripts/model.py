@@ -343,10 +343,9 @@ alterparam f_r = 1e12
 
 
 # The inverter's two devices over gate, output and rail, alone, their terminals forced:
-# for the I TIA the P half's two devices as the core's extraction writes them (the merged
-# fingers carry 10 to 12 % more PMOS and less NMOS current than the schematic's at the
-# same bias), for the Q TIA those of the schematic's half (circuits/pudrx_tia.spice).
-# Written per rail voltage.
+# for the I TIA the P half's two devices as the core's extraction writes them (fingers
+# merged, sizes and junctions as drawn), for the Q TIA those of the schematic's half
+# (circuits/pudrx_tia.spice). Written per rail voltage.
 DEV_DECK = """
 vdd VDD 0 {vdd}
 vg G 0 0.5
@@ -551,13 +550,13 @@ def tia_params(fig, tag, temp_k):
 # law with a knee of its own sharpness: with F(u) = ln^2(1 + e^(u/2)), r = V_DS / V_K,
 #   I = I_S F((V_GS - V_T0 - gam V_SB) / (n U_T)) (1 + lam V_DS) r / (1 + |r|^m)^(1/m).
 # Separable in gate and drain: over the gate swing a blocker reaches, the drain law's shape
-# moved by under 8 % of the current, where EKV's own reverse current put the PMOS's knee
-# (L = 0.5 um, a soft one) 15 to 25 % off. The NMOS has its source on its bulk (gam = 0);
-# the PMOS's bulk is VDD, so VDDT is its source and V_SB = VDD - VDDT.
+# changes little with the gate, and EKV's own reverse current could not follow the PMOS's
+# soft knee (L = 0.5 um). The NMOS has its source on its bulk (gam = 0); the PMOS's bulk is
+# VDD, so VDDT is its source and V_SB = VDD - VDDT.
 # What compresses the gain is how g_m and the output conductance vary over the blocker's
-# swing, so the fit takes both slopes with the current: fitted to the current alone, the
-# law's output conductance rose 2.9 % over the transistors' swing at ss_hot, -3 dBm, where
-# the devices' own rose 7.6 %.
+# swing, so the fit takes both slopes with the current: a law fitted to the current alone
+# let them vary too little, and the model's B1dB came out 1.0 to 1.5 dB high at the slow
+# corners (design notes).
 def softplus(z):
     return max(z, 0.0) + math.log1p(math.exp(-abs(z)))
 
