@@ -27,15 +27,15 @@
 //
 // Simulator: Verilator (--binary --timing) through scripts/model_run.py, which
 // says why: Icarus Verilog (iverilog -g2012) runs these sources to the same
-// printed figures, noise included, but about 70 times slower. The code keeps to
+// printed figures, noise included, but about 200 times slower. The code keeps to
 // what both accept (no strings in case statements, no `+ 0.5` rounding: casts
 // from real to integer round already).
 //
 // Parameters are read at time 0 from plusargs +NAME=value (SI units). Required:
 //   RSW, DUTY, TEMP_K, ICORE, T_WAKE, VDD, and for each TIA, prefix I_ and Q_:
-//   A0, GO, CO, FG, RF, CF, CBB, VCM, EN (the two-port and noise), VT0, VG0, AF,
-//   GRES, ISN, VTN, NN, LN, VKN, MN, ISP, VTP, NP, LP, VKP, MP, GBP (the inverter), GS, CT
-//   (the rail), GCM, GCMT, ICM (the CMFB)
+//   A0, GO, CO, FG, RF, CF, CBB, VCM, EN (the two-port and noise); VT0, VG0, AF,
+//   GRES, ISN, VTN, NN, LN, VKN, MN, ISP, VTP, NP, LP, VKP, MP, GBP (the inverter);
+//   GS, CT (the rail); GCM, GCMT, ICM (the CMFB)
 // Optional: RS (50), CDC (100e-12, the RF port's DC block), KV (sin(pi d)/(pi d)
 //   unless given > 0), VCM_PD (each TIA's V_CM), F_LO (printed only), DT (0.5e-9).
 // A missing required parameter stops the run with a fatal error naming it.
@@ -199,19 +199,19 @@ module pudrx_model #(
   // Integration: second-order backward differentiation (BDF2) on the charges
   // C_BB x, C_O y, C_F (x - y), C_T v and on g, a fixed step dt:
   //   q'(n+1) ~ (3 q(n+1) - 4 q(n) + q(n-1)) / (2 dt).
-  // Why implicit: the transconductance's pole f_g lies at 0.5 to 0.95 GHz over
+  // Why implicit: the follower's pole f_g lies at 0.5 to 0.95 GHz over
   // the corners, so 2 pi f_g dt is 1.6 to 3.0 at dt = 0.5 ns: forward Euler and
   // the explicit Runge-Kutta methods are unstable on such a pole, and the
   // trapezoidal rule, though stable, rings from step to step on it. BDF2 is
   // A-stable and damps it (L-stable), and is second order, so the baseband
   // response (1 to 22 MHz) keeps its accuracy.
-  // Per step, x and g of each half are linear in the two outputs and v, so each
-  // TIA is three equations in (y_P, y_N, v), solved by Newton's method with the
+  // Per step, x and g of each half follow in closed form from the two outputs and
+  // v, so each TIA is three equations in (y_P, y_N, v), solved by Newton's method with the
   // exact Jacobian and steps held under 50 mV (20 mV on v). A step under
   // 1e-9 V ends the iteration; no step is accepted unconverged: after 60
   // iterations the run stops with a fatal error.
-  localparam real Q_E    = 1.602176634e-19;  // elementary charge (C)
-  localparam real NEWTON_STEP = 1.0e-9;    // V, Newton step that ends the iteration
+  localparam real Q_E         = 1.602176634e-19;  // elementary charge (C)
+  localparam real NEWTON_STEP = 1.0e-9;           // V, Newton step that ends the iteration
   real alpha;                              // 3 / (2 dt)
   real u_t;                                // kT/q at the corner
   real wg [0:1];                           // 2 pi f_g
