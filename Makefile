@@ -131,6 +131,7 @@ model-check:
 # Outside CI: 32 transients of 0.48 us of the receiver with the LO running.
 B1DB_LEVELS := tt:-3:2:3 ss_cold:-2:2:3 ss_hot:-3:2:3 ff_hot:-5:1:3
 b1db: pex-netlist
+	python3 scripts/b1db.py --self-check
 	@for c in $(CORNERS); do test -s model/params/$$c.txt || \
 	  { echo "make b1db: model/params/$$c.txt missing (make model-params)" >&2; exit 1; }; done
 	echo $(B1DB_LEVELS) | tr ' ' '\n' | xargs -P 3 -I{} sh -c 'set -- $$(echo {} | tr : " "); \

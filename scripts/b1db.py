@@ -27,12 +27,40 @@ def b1db(points):
     return None
 
 
+def self_check():
+    """Known answers of b1db() and of reading a run's log; exits non-zero on a miss."""
+    import tempfile
+    misses = []
+    def expect(what, got, want):
+        if got != want and not (got is not None and want is not None and abs(got - want) < 1e-12):
+            misses.append(f"{what}: {got} where {want} was expected")
+    expect("bracketed", b1db([(-5.0, 0.5), (-3.0, 1.5)]), -4.0)
+    expect("levels in the other order", b1db([(-3.0, 1.5), (-5.0, 0.5)]), -4.0)
+    expect("unequal spacing", b1db([(-6.0, 0.2), (-4.0, 0.6), (0.0, 1.2)]), -4.0 / 3.0)
+    expect("first crossing", b1db([(-4.0, 0.8), (-2.0, 1.2), (0.0, 0.9), (2.0, 3.0)]), -3.0)
+    expect("never reaching 1 dB", b1db([(-4.0, 0.2), (-2.0, 0.9)]), None)
+    expect("above 1 dB from the start", b1db([(-4.0, 1.2), (-2.0, 2.0)]), None)
+    with tempfile.TemporaryDirectory() as tmp:
+        log = Path(tmp) / "spec" / "b1db" / "tt_run" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("blk_dbm_1 = -3\ngain_drop_db_1 = 0.5\nblk_dbm_2 = -1\n")
+        proc = subprocess.run([sys.executable, __file__, "--corners", "tt", "--runs", tmp],
+                              capture_output=True, text=True)
+        if proc.returncode == 0 or "no gain drop" not in proc.stderr:
+            misses.append("a level without its drop was not refused")
+    for m in misses:
+        print(f"b1db.py: self-check: {m}", file=sys.stderr)
+    print(f"b1db.py self-check: {7 - len(misses)} passed, {len(misses)} failed")
+    sys.exit(1 if misses else 0)
+
+
 def figures(text):
     return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M)}
 
 
-def transistor_sweep(corner):
-    logs = sorted((ROOT / "build" / "signoff" / f"b1dbsweep_{corner}").glob("spec/b1db/*/run.log"))
+def transistor_sweep(corner, runs=None):
+    folder = Path(runs) if runs else ROOT / "build" / "signoff" / f"b1dbsweep_{corner}"
+    logs = sorted(folder.glob("spec/b1db/*/run.log"))
     if len(logs) != 1:
         fail(f"{corner}: expected one run of bench b1db in build/signoff/b1dbsweep_{corner} "
              f"(found {len(logs)})")
@@ -64,11 +92,17 @@ def model_sweep(corner):
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--corners", default=",".join(CORNERS))
+    ap.add_argument("--runs", help="the transistor run's folder in place of "
+                    "build/signoff/b1dbsweep_CORNER (one corner)")
+    ap.add_argument("--self-check", action="store_true",
+                    help="check the B1dB interpolation and the log reading on known answers")
     args = ap.parse_args()
+    if args.self_check:
+        self_check()
     corners = [c for c in args.corners.split(",") if c]
     table, worst = [], 0.0
     for corner in corners:
-        tr = transistor_sweep(corner)
+        tr = transistor_sweep(corner, args.runs)
         md = model_sweep(corner)
         b_tr, b_md = b1db(tr), b1db(md)
         if b_tr is None:
