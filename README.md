@@ -137,6 +137,7 @@ plainly if one is missing):
 | `make s11-check` | the short S11 run at tt; fails printing "S11 undefined" where the tone is off (design review F4) |
 | `make model-params` | the model's parameters at the four corners from quick transistor runs of the blocks (bench modelparams on the extracted core), written to `model/params/CORNER.txt` (generated, committed) |
 | `make model-check` | the model's own runs at the four corners from `model/params/`: 1 MHz IF response, conversion gain, blocker sweep with B1dB, filtering profile, noise figure with and without a 0 dBm blocker; figures and curves in `build/model/CORNER/` |
+| `make b1db` | B1dB at the four corners, the transistors' (bench b1db, three levels a corner about the 1 dB point, outside CI) beside the model's sweep from `model/params/`, and their difference |
 | `make curves` | the transistor runs behind the datasheet's curves, outside CI (about 45 minutes on 3 cores) |
 | `make datasheet` | `doc/datasheet.md` and its plots `doc/datasheet/*.png` from the last runs (`spec/`, `make curves`, `make model-check`) |
 
@@ -354,10 +355,16 @@ written as the architecture's equations with the transistors' own parameters:
   V_th,k = K_V Re{env e^(-j k pi/2)} through R_th = (R_s + R_sw) / d, env the complex
   envelope of the source's EMF about f_LO; the plan's 4-phase figures are d = 1/4 and
   K_V = 2 sqrt2 / pi = 0.900.
-- **TIA half**, its two-port: C_BB at the input, R_F || C_F from the output, the amplifier
-  a transconductance A0 G_O with a pole f_g into the output's G_O and C_O; the
-  inverter's swing limit as an output conductance that rises near the rails, so that the
-  static transfer is L(u) = u / (1 + |u/V|^P)^(1/P) above and below V_CM.
+- **TIA half**, its two-port: C_BB at the input, R_F || C_F from the output, the native
+  follower a gain a_f with a pole f_g into the inverter's gates, the output's C_O; the
+  inverter as its two devices, each a forward EKV current times a drain law with its own
+  knee, the PMOS fed from VDDT, so that the room up is VDDT - v_o; at rest its small-signal
+  g_m and output conductance are the two-port's A0 G_O and G_O.
+- **Rail and CMFB**: VDDT a node fed by the rail source (its current and output
+  conductance) with its capacitance C_T, from which both halves' PMOS draw their
+  currents, even part included; the CMFB's current into the inputs against the outputs'
+  common mode and VDDT/2. The four mixer paths meet at the RF node's common mode behind
+  the application's 100 pF DC block, so the baseband common mode is free at DC.
 - **Noise**: seeded Gaussian sources, white: R_th's source part at 290 K and switch part,
   R_F, and the amplifier's input-referred E_N (all the TIA's noise but R_F's, from .noise).
 - **Pins**: RF as the complex envelope (`rf_re`, `rf_im`), PD (outputs held at V_CM and
@@ -366,10 +373,11 @@ written as the architecture's equations with the transistors' own parameters:
   parameters are the trimmed corner's), the four baseband outputs.
 
 It runs under Verilator (`--binary --timing`): Icarus Verilog runs the same sources to the
-same printed figures on the short tests, but took 55 s for the blocker sweep against 0.5 s,
-and the noise runs' 2 ms records would take over an hour under it. The step is 0.5 ns
-(BDF2): at 0.25 ns the gains did not move and B1dB and the 21.65 MHz rejection moved at
-most 0.013 dB (tt and ff_hot, `scripts/model_run.py --dt 0.25e-9`).
+same printed figures on the short tests, but took 294 s for the blocker sweep against 1.6 s
+(the sources of ccfbf7f, ff_hot), and the noise runs' 2 ms records would take hours under
+it. The step is 0.5 ns (BDF2): at 0.25 ns the gains did not move and B1dB and the 21.65 MHz
+rejection moved at most 0.013 dB (tt and ff_hot, `scripts/model_run.py --dt 0.25e-9` at
+d846377).
 
 **Parameters, from quick transistor runs of the blocks** (`scripts/model.py`, bench
 `modelparams`; `make model-params` writes `model/params/CORNER.txt`), never from the
@@ -377,10 +385,14 @@ conversion gain or gain drop that the model is compared with. At each corner, af
 trim search: R_sw as the gain bench measures it; the mixer with the LO running and its
 four baseband nodes held at their V_CM (a differential offset gives R_th, hence d; the
 -40 dBm tone gives K_V); the I and Q TIAs' two-ports from AC currents into their inputs
-and then their outputs, 10 kHz to 1 GHz; the amplifier's DC transfer from a sweep of
-input current (V and P on each side, fitted where the incremental gain falls from 98 % to
-20 %); .noise with the noise bench's source for E_N; the wake bench's measurement for
-T_WAKE. From the run of `make model-params` at commit 92393c3 (each file's first line says so):
+and then their outputs, 10 kHz to 1 GHz; .noise with the noise bench's source for E_N;
+each TIA with its gates, outputs and VDDT forced at their operating point for C_T (AC),
+the rail source's conductance G_S and the CMFB's G_CM, G_CMT and I_CM (DC sweeps of VDDT
+and of the outputs' common mode); the inverter devices alone (the I TIA's as the
+extraction writes them), their currents swept over gate, output and rail, to which each
+device law is fitted, current and both slopes, within 0.1 V of the gate's operating point;
+the wake bench's measurement for T_WAKE. From the run of `make model-params` at commit
+ccfbf7f (each file's first line says so):
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -395,8 +407,10 @@ T_WAKE. From the run of `make model-params` at commit 92393c3 (each file's first
 | R_F (kohm) | 5.782 | 6.350 | 6.740 | 5.132 |
 | C_F (pF), I / Q | 30.51 / 29.09 | 34.06 / 32.64 | 34.06 / 32.64 | 27.15 / 25.73 |
 | C_BB (pF), I / Q | 57.8 / 56.1 | 60.4 / 58.6 | 56.8 / 55.0 | 54.4 / 52.7 |
-| V_up, P_up (V, -) | 0.667, 3.95 | 0.742, 5.30 | 0.635, 3.65 | 0.620, 3.15 |
-| V_dn, P_dn (V, -) | 0.673, 2.85 | 0.782, 3.50 | 0.646, 2.55 | 0.580, 2.30 |
+| VDDT at rest (V) | 1.196 | 1.400 | 1.164 | 1.006 |
+| follower gain a_f | 0.874 | 0.877 | 0.859 | 0.866 |
+| rail: G_S (uS), C_T (pF) | 83, 42.0 | 439, 59.4 | 114, 43.2 | 54, 40.6 |
+| CMFB: G_CM (mS), I_CM (uA) | 0.461, 59 | 0.512, 73 | 0.418, 46 | 0.388, 29 |
 | E_N (nV/rtHz) | 2.06 | 1.85 | 2.46 | 2.29 |
 | T_WAKE (us) | 0.610 | 0.799 | 0.903 | 0.513 |
 | trim code | 8 | 11 | 11 | 4 |
@@ -405,19 +419,20 @@ The I TIA is the drawn core's extraction and the Q TIA its schematic: C_F reads 
 higher in the extraction (Layout of the core), which the model turns into the I/Q phase of
 -88.6 deg and the 0.1 dB imbalance below.
 
-**The model's own runs** (`make model-check` at commit 92393c3 with those parameter files, before they were committed in d970e16; the blocker sweep and the profile at tt gave the same figures again with the sources of 5a850a3, under Verilator and under Icarus):
+**The model's own runs** (`make model-check` at commit d846377, with those parameter files):
 
 | Model run | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| conversion gain, tone at f_LO (dB) | 31.83 | 32.34 | 31.91 | 30.72 |
-| gain at 1 MHz IF, I / Q (dB) | 30.18 / 30.31 | 29.90 / 30.06 | 29.42 / 29.58 | 29.62 / 29.73 |
+| conversion gain, tone at f_LO (dB) | 31.82 | 32.34 | 31.90 | 30.71 |
+| gain at 1 MHz IF, I / Q (dB) | 30.17 / 30.30 | 29.90 / 30.06 | 29.42 / 29.58 | 29.62 / 29.73 |
 | I/Q phase at 1 MHz IF (deg) | -88.64 | -88.70 | -88.66 | -88.64 |
 | -3 dB bandwidth (MHz) | 1.46 | 1.15 | 1.13 | 1.86 |
 | gain at 21.65 MHz against 1 MHz (dB) | -21.8 | -23.1 | -23.2 | -20.4 |
-| gain drop, -6 dBm blocker (dB) | 0.055 | 0.006 | 0.050 | 0.232 |
-| B1dB, blocker at 21.65 MHz (dBm) | 1.4 | 5.1 | 2.7 | -1.6 |
+| gain drop, -6 dBm blocker (dB) | 0.292 | 0.152 | 0.206 | 0.643 |
+| B1dB, blocker at 21.65 MHz (dBm) | -1.7 | 1.3 | -0.3 | -4.6 |
+| VDDT and the outputs' common mode, -6 dBm blocker (mV) | -5.5, -3.2 | -4.2, -2.4 | -4.7, -2.7 | -6.0, -3.7 |
 | NF at 1 MHz (dB) | 4.94 | 4.13 | 5.75 | 5.65 |
-| NF at 1 MHz, 0 dBm blocker (dB; stretch row nf_blocker) | 4.94 | 4.14 | 5.75 | 5.65 |
+| NF at 1 MHz, 0 dBm blocker (dB; stretch row nf_blocker) | 5.03 | 4.20 | 5.90 | 5.89 |
 
 **Model against transistors.** The model bench (`scripts/model.py`, row model_gain at
 every corner) measures the parameters, runs the transistors' conversion gain as the gain
@@ -433,32 +448,51 @@ Results:
 | ff_hot | 30.49 dB | 30.72 dB | 0.23 | 5.65 |
 
 The model reads 0.23 to 0.28 dB high at every corner; the plan's equations with the
-quarter-period duty read 0.51 to 1.15 dB high (design notes).
+quarter-period duty read 0.51 to 1.15 dB high (design notes). The model's large-signal
+parts leave its small-signal gain where it was: its conversion gain in `make model-check`
+at d846377 (31.82 / 32.34 / 31.90 / 30.71 dB) is within 0.02 dB of the figures above,
+0.22 to 0.27 dB above the transistors' (the model bench itself has not been rerun since).
 
 B1dB, the blocker level at 21.65 MHz offset that drops the gain by 1 dB, from the model
-and from a transistor blocker sweep outside CI (the blocker bench through `signoff sim
-signoff/pudrx.toml blocker --corner tt --at blk_dbm=-3,-1,1,3`, and `--corner ff_hot --at
-blk_dbm=-5,-4,-3,-1`, at commit 88e149d with the change to `benches/stimulus.inc` that lets
-`--at` set the blocker level; now in `make curves`; the -6 dBm points from the CI run under
-Results; B1dB linear between the two levels that bracket 1 dB):
+and from the transistors, beside each other in `make b1db` (outside CI): the transistors'
+drop from bench b1db (the blocker bench's measurement, the two runs without the blocker
+once and two a level, three levels about each corner's 1 dB point), the model's from its
+blocker sweep with `model/params/`, B1dB linear between the two levels that bracket 1 dB.
+From `make b1db` at commit f83595d (the model's drop at each level in parentheses):
 
-| Corner | Transistors: drop at -6 / -5 / -4 / -3 / -1 / +1 / +3 dBm | B1dB, transistors | B1dB, model | Apart |
+| Corner | Transistors' drop at each level (model's) | B1dB, transistors | B1dB, model | Model - transistors |
 |---|---|---|---|---|
-| tt | 0.221 / - / - / 0.494 / 0.947 / 2.015 / 5.066 dB | -0.9 dBm | +1.4 dBm | 2.3 dB |
-| ff_hot | 0.565 / 0.744 / 1.036 / 1.466 / 3.270 / - / - dB | -4.1 dBm | -1.6 dBm | 2.5 dB |
+| tt | -3: 0.494 (0.664) / -1: 0.947 (1.256) / +1: 2.015 (2.731) dB | -0.90 dBm | -1.72 dBm | -0.82 dB |
+| ss_cold | -2: 0.497 (0.407) / 0: 0.743 (0.685) / +2: 1.240 (1.195) dB | +1.03 dBm | +1.34 dBm | +0.31 dB |
+| ss_hot | -3: 0.447 (0.449) / -1: 0.814 (0.796) / +1: 1.483 (1.531) dB | -0.44 dBm | -0.31 dBm | +0.14 dB |
+| ff_hot | -5: 0.744 (0.870) / -4: 1.036 (1.204) / -3: 1.466 (1.712) dB | -4.12 dBm | -4.61 dBm | -0.49 dB |
 
-The model compresses 2.3 to 2.5 dB later than the transistors (its drop at -6 dBm is
-0.06 against 0.22 dB at tt and 0.23 against 0.57 dB at ff_hot), so its nf_blocker figure
-is optimistic: at tt, over noise seeds 1 to 5, the model's NF with the 0 dBm blocker
-(4.94 to 5.22 dB) differs from its NF without (4.92 to 5.16 dB) by -0.06 to +0.18 dB, about
-the seeds' own scatter (0.1 dB standard deviation), where the transistors at 0 dBm are
-past their B1dB at both corners. The CI run's nf_blocker figures are those of seed 1. The model has no common-mode
-path and no even-order term; a DC sweep of the TIA half's output current against its
-input with the outputs held (tt, outside the benches) shows an even part of 0.84 mA at
-+-100 mV of input, which rectifies the blocker onto a rail fed by a fixed current and
-onto the CMFB. That this is what compresses the transistors has not been shown (design
-notes). Nor does the model carry LO phase noise or the noise folded from the LO's
-harmonics beyond the spot figure's 0.91 dB.
+The two lie within 0.82 dB of each other at every corner (1 dB aimed at); the model
+compresses a little early at tt and ff_hot and a little late at the slow corners. The run
+took 32 transients of the receiver, 81 core-minutes of user time (39 minutes, three runs
+at a time).
+
+The model compressed 2.3 to 2.5 dB later than the transistors while it had no rail, no
+common-mode path and a limit on the output alone. Runs at ff_hot showed the cause (design
+notes): the I TIA fed from the model's own Thevenin equivalent of the mixer drops as the
+receiver does (0.57 / 1.58 dB at -6 / -3 dBm, bench tiablk at ac706ef, against 0.57 / 1.47
+dB), so the TIA compresses and not the mixer; the rail VDDT falls 5.6 / 11.3 mV under the
+blocker (bench blkprobe at cfdeb57), and holding it takes the drop at -3 dBm to 1.19 dB
+(tiablk with `--at hold_vt=1` at cfdeb57), so a quarter of the
+compression is the rail's and the rest the inverters' large-signal currents, whose g_m and
+output conductance vary over the blocker's swing. The model now carries both (Mixer, TIA
+half, Rail and CMFB above), and with them its nf_blocker figure is read at a gain drop
+near the transistors': 5.03 against 4.94 dB without the blocker at tt (seed 1; the seeds'
+own scatter is about 0.1 dB). The model does not carry LO phase noise or the noise folded
+from the LO's harmonics beyond the spot figure's 0.91 dB.
+
+Row model_b1db holds the model's B1dB at ff_hot to the specification's -6 dBm (bench
+modelb1db, `python3 scripts/model.py --b1db`: the block runs B1dB needs at the corner and
+the model's blocker sweep; -4.61 dBm in 254 s of user time, `signoff sim signoff/pudrx.toml
+modelb1db --corner ff_hot` at ac706ef). Its planted fault cf_mim_unit draws and netlists
+C_F's MIM unit 18 um wide in place of 30 (the array keeps its outline): a copy of ac706ef
+with the patch builds (`make pex-netlist`) and passes DRC and LVS (`signoff run
+signoff/core.toml --only drc,lvs`), C_F reads 16.3 pF, and the row misses at -8.0 dBm.
 
 ### Loops
 
@@ -534,7 +568,8 @@ and model_gain (48): the model bench runs the transistors' conversion gain again
 gain bench does (28 of its 48 core-minutes; at every corner it printed the gain bench's
 figure to the last digit, 31.5748 dB at tt), measures the model's parameters (3.0 to 4.9
 minutes a corner) and runs the model (1.2 to 1.6 minutes, its 2 ms noise records most of
-it). Cutting the LO benches further would take a shorter settling than the
+it; 1.4 to 1.8 minutes of runs since the model carries the inverters' devices, the rail
+and the CMFB, `make model-check` at d846377). Cutting the LO benches further would take a shorter settling than the
 table above allows or looser step control, which moved figures by up to 0.44 dB (design
 notes). On 8 cores the run took 48 minutes; on 2 cores of this speed it would take about
 145 to 150 minutes, over CI's 120 (ci_budget in `signoff/pending`).

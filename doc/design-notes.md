@@ -340,16 +340,69 @@ benches live in `benches/unit/` with their configurations `benches/unit/*.toml` 
   two-port at tt), so the model's gain dropped 8.2 dB at -6 dBm. Fix: the
   transconductance stays linear and the limit acts on the output, as a conductance that
   rises near the rails (G_O N(y), N the inverse of L): 0.06 dB at -6 dBm at tt.
-- **The model's blocker compression stays 2.3 to 2.5 dB optimistic (open).** B1dB of the
-  model against the transistor sweep: +1.4 against -0.9 dBm at tt, -1.6 against -4.1 dBm
-  at ff_hot; the drop at -6 dBm 0.06 against 0.22 dB at tt, 0.23 against 0.57 dB at ff_hot.
-  The model has no common-mode path and no even-order term. A DC sweep of the TIA half's
-  output current against its input, the outputs held at V_CM (tt, outside the benches),
-  shows the odd part of the transconductance flat within 3 % out to +-100 mV of input
-  (the input swing near B1dB) and an even part of 0.84 mA at +-100 mV: the inverter
-  rectifies the blocker, and that rectified current lands on a rail fed by a fixed current
-  source and on the CMFB, which the model does not carry. That this is what compresses the
-  transistors has not been shown by a run. The README says how far apart the two are.
+- **The model compressed 2.3 to 2.5 dB late under the blocker.** B1dB of the model was
+  +1.4 dBm at tt and -1.6 dBm at ff_hot against the transistors' -0.9 and -4.1 dBm, so its
+  nf_blocker figure was read where the transistors are past compression. The runs at
+  ff_hot, where the transistors compress first:
+  - The blocker probe (`signoff sim signoff/pudrx.toml blkprobe --corner ff_hot --at
+    blk_dbm=-6,-3 -j 2` at cfdeb57, the -40 dBm tone alone, then the blocker joining it):
+    with the blocker at -6 / -3 dBm the I TIA's rail VDDT falls 5.6 / 11.3 mV, the
+    outputs' common mode 3.6 / 7.1 mV and VCMT 2.2 / 5.0 mV. Each inverter PMOS's current
+    swings between 0.42 and 1.46 / 0.28 and 1.70 mA, about an average that the rail
+    source holds (0.894 mA against 0.892 mA before), and the outputs come within 206 / 113
+    mV of VDDT and 217 / 133 mV of VSS.
+  - The I TIA fed as the model feeds it (bench tiablk: LO held, each input from the
+    model's Thevenin equivalent of the mixer, K_V and R_th of ff_hot; `signoff sim
+    signoff/pudrx.toml tiablk --corner ff_hot --at blk_dbm=-6,-3` at ac706ef): its gain
+    drop is 0.57 / 1.58 dB at -6 / -3 dBm, where the receiver's is 0.57 / 1.47 dB (bench
+    b1db and the CI run's blocker bench), so the mixer is not the cause at ff_hot. With
+    VDDT held by 1 F (`--at blk_dbm=-3 --at hold_vt=1` at cfdeb57) the drop at -3 dBm is
+    1.19 dB: the rail accounts for about a quarter of the compression, the inverters' own
+    large-signal currents for the rest.
+  - The model under the same blocker swung its outputs about as far as the transistors
+    swing theirs, yet dropped 0.23 dB against 0.57 dB at -6 dBm. It kept no rail and no
+    common-mode path, held the transconductance linear and limited the
+    output alone, by a law fitted to the DC transfer, where the gates barely move; under
+    the blocker the gates swing tens of millivolts while the outputs swing hundreds, and
+    the devices' g_m and output conductance vary over each cycle.
+
+  Fix: the model's inverter is its two devices, each a law fitted to a block run of the
+  devices over gate, output and rail (EKV's forward current times a drain law with its own
+  knee); VDDT is a node with the rail source's output conductance and its capacitance, into
+  which both halves' PMOS currents flow, and the outputs' room up is VDDT - v_o in the
+  PMOS's law; the CMFB's current into the inputs follows the outputs' common mode against
+  VDDT/2. Every new parameter comes from `scripts/model.py`'s block runs at the corner.
+  At -6 dBm the model now moves VDDT by -6.0 mV and the outputs' common mode by -3.7 mV at
+  ff_hot (`make model-check` at d846377), against the transistors' -5.6 and
+  -3.6 mV. B1dB of both, `make b1db` at f83595d (transistors from bench b1db, three
+  levels about each corner's 1 dB point; the model from `model/params/` of ccfbf7f):
+  tt -0.90 / -1.72 dBm (transistors / model), ss_cold +1.03 / +1.34, ss_hot -0.44 /
+  -0.31, ff_hot -4.12 / -4.61 dBm: at most 0.82 dB apart (tt), where they were 2.3 to
+  2.5 dB apart.
+- **The model's first common-mode path held the inputs' common mode at DC.** Each path's
+  Thevenin source, R_th to a fixed V_th, also tied the baseband common mode to ground
+  through R_th / 4, which the mixer's DC-blocked RF node does not: the TIAs' self-bias
+  could not hold the outputs' common mode, and the model's moved several times the
+  transistors' under the blocker. Fix: the four sources stand on the RF node's common
+  mode v_c behind C_DC (the application's 100 pF DC block), so the baseband common mode
+  is held above a few tens of megahertz and free at DC, as in the receiver.
+- **A device law fitted to the currents alone compressed too little at the slow corners.**
+  With the drain law (1 + lam V_DS) tanh(V_DS / V_K) fitted to the devices' currents over
+  +-0.15 V of gate (`make model-params` at d25d11a, then `python3 scripts/model_run.py
+  --params model/params/CORNER.txt --tests blocker`), the model's B1dB was -0.75 / +2.55 /
+  +0.60 / -3.84 dBm at tt / ss_cold / ss_hot / ff_hot against the transistors' -0.9 /
+  +1.0 / -0.4 / -4.1 dBm: 1.5 and 1.0 dB high at the slow corners, and the drop at -6 dBm
+  half the transistors' there. The I TIA alone fed as the model feeds it gave 0.39 / 0.70
+  dB at -3 / -1 dBm at ss_hot (`signoff sim signoff/pudrx.toml tiablk --corner ss_hot
+  --at blk_dbm=-3,-1 --at th_kv=0.908673 --at th_rth=297.9` at ac706ef, K_V and R_th of
+  ss_hot) against that model's 0.23 / 0.47 dB. What compresses the gain at these levels is how g_m and
+  the output conductance vary over the swing, and a law fitted to the current had them
+  vary too little. (At ss_cold the I TIA alone drops 0.53 dB at 0 dBm against the
+  receiver's 0.74 dB: there the mixer adds to the compression, which the model does not
+  carry.) Fix: a drain law r / (1 + |r|^m)^(1/m), r = V_DS / V_K, with its own
+  knee sharpness m, fitted within 0.1 V of the gate's operating point to the current and
+  to both its slopes. The I TIA's devices now come from the core's extraction as written;
+  they carry the schematic's currents (tt, the device runs of the model bench).
 - **Icarus Verilog was too slow for the noise runs.** The blocker sweep took 55 s under
   vvp against 0.5 s under Verilator, and the 2 ms noise record would take over an hour.
   Fix: Verilator (--binary --timing) runs the set; Icarus runs the same sources to the
