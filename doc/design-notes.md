@@ -361,10 +361,10 @@ benches live in `benches/unit/` with their configurations `benches/unit/*.toml` 
     large-signal currents for the rest.
   - The model under the same blocker swung its outputs about as far as the transistors
     swing theirs, yet dropped 0.23 dB against 0.57 dB at -6 dBm. It kept no rail and no
-    common-mode path, held the transconductance linear and limited the
-    output alone, by a law fitted to the DC transfer, where the gates barely move; under
-    the blocker the gates swing tens of millivolts while the outputs swing hundreds, and
-    the devices' g_m and output conductance vary over each cycle.
+    common-mode path, held the transconductance linear and limited the output alone, by
+    a law fitted to the DC transfer, where the gates barely move; under the blocker the
+    gates swing tens of millivolts while the outputs swing hundreds, and the devices' g_m
+    and output conductance vary over each cycle.
 
   Fix: the model's inverter is its two devices, each a law fitted to a block run of the
   devices over gate, output and rail (EKV's forward current times a drain law with its own
@@ -372,10 +372,10 @@ benches live in `benches/unit/` with their configurations `benches/unit/*.toml` 
   which both halves' PMOS currents flow, and the outputs' room up is VDDT - v_o in the
   PMOS's law; the CMFB's current into the inputs follows the outputs' common mode against
   VDDT/2. Every new parameter comes from `scripts/model.py`'s block runs at the corner.
-  At -6 dBm the model now moves VDDT by -6.0 mV and the outputs' common mode by -3.7 mV at
-  ff_hot (`make model-check` at d846377), against the transistors' -5.6 and
-  -3.6 mV. B1dB of both, `make b1db` at f83595d (transistors from bench b1db, three
-  levels about each corner's 1 dB point; the model from `model/params/` of ccfbf7f):
+  At -6 dBm the model now moves VDDT by -6.0 mV and the outputs' common mode by -3.7 mV
+  at ff_hot (`make model-check` at d846377), against the transistors' -5.6 and -3.6 mV.
+  B1dB of both, `make b1db` at f83595d (transistors from bench b1db, three levels about
+  each corner's 1 dB point; the model from `model/params/` of ccfbf7f):
   tt -0.90 / -1.72 dBm (transistors / model), ss_cold +1.03 / +1.34, ss_hot -0.44 /
   -0.31, ff_hot -4.12 / -4.61 dBm: at most 0.82 dB apart (tt), where they were 2.3 to
   2.5 dB apart.
@@ -395,13 +395,13 @@ benches live in `benches/unit/` with their configurations `benches/unit/*.toml` 
   half the transistors' there. The I TIA alone fed as the model feeds it gave 0.39 / 0.70
   dB at -3 / -1 dBm at ss_hot (`signoff sim signoff/pudrx.toml tiablk --corner ss_hot
   --at blk_dbm=-3,-1 --at th_kv=0.908673 --at th_rth=297.9` at ac706ef, K_V and R_th of
-  ss_hot) against that model's 0.23 / 0.47 dB. What compresses the gain at these levels is how g_m and
-  the output conductance vary over the swing, and a law fitted to the current had them
-  vary too little. (At ss_cold the I TIA alone drops 0.53 dB at 0 dBm against the
-  receiver's 0.74 dB: there the mixer adds to the compression, which the model does not
-  carry.) Fix: a drain law r / (1 + |r|^m)^(1/m), r = V_DS / V_K, with its own
-  knee sharpness m, fitted within 0.1 V of the gate's operating point to the current and
-  to both its slopes. The I TIA's devices now come from the core's extraction as written;
+  ss_hot) against that model's 0.23 / 0.47 dB. What compresses the gain at these levels
+  is how g_m and the output conductance vary over the swing, and a law fitted to the
+  current had them vary too little. (At ss_cold the I TIA alone drops 0.53 dB at 0 dBm
+  against the receiver's 0.74 dB: there the mixer adds to the compression, which the
+  model does not carry.) Fix: a drain law r / (1 + |r|^m)^(1/m), r = V_DS / V_K, with its
+  own knee sharpness m, fitted within 0.1 V of the gate's operating point to the current
+  and to both its slopes. The I TIA's devices now come from the core's extraction as written;
   they carry the schematic's currents (tt, the device runs of the model bench).
 - **Icarus Verilog was too slow for the noise runs.** The blocker sweep took 55 s under
   vvp against 0.5 s under Verilator, and the 2 ms noise record would take over an hour.
