@@ -17,14 +17,15 @@ Simulator: Verilator (--binary --timing, one build job, the C++ at -O2, no -marc
 built once into build/model/verilator-seedN (33 s here) and rebuilt only when the
 sources or the build command change (a stamp holds their digest; a lock keeps parallel
 callers from building at once). Icarus Verilog (iverilog -g2012, vvp) runs the same
-sources to the same printed figures (gain, if, blocker, profile, wake, and nf over a 20 us
-record, noise included), but far too slowly for the set: the blocker sweep took 55 s
-under vvp against 0.5 s under Verilator, and the 20 us noise record 59 s, so the 2 ms
-record would take over an hour. --sim icarus stays as a cross-check. Verilator
+sources to the same printed figures (gain, if, profile and wake at tt, gain and blocker at
+ff_hot, with the model that carries the inverters' devices, the rail and the CMFB), but far
+too slowly for the set: the blocker sweep took 294 s under vvp against 1.6 s under
+Verilator, so the nf run's 2 ms records would take hours. --sim icarus stays as a
+cross-check. Verilator
 compiles each instance's processes separately, so the testbench runs its sweeps as
 segments on five model instances (70 side-by-side instances took 105 s to build).
-The default set (gain, if, blocker, profile, nf) ran in 37 s on one core here, 35 s
-of it the nf run's two 2 ms records.
+The default set (gain, if, blocker, profile, nf) ran in 102 s on one core here, 100 s
+of it the nf run's two 2 ms records (tt, make model-check at d846377).
 
 --dt sets the model's fixed step (default 0.5 ns, the model's own); --seed the nf run's
 noise seed (a module parameter, so each seed is its own build); --nf-record the nf
