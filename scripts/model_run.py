@@ -21,9 +21,9 @@ sources to the same printed figures (gain, if, profile and wake at tt, gain and 
 ff_hot, with the model that carries the inverters' devices, the rail and the CMFB), but far
 too slowly for the set: the blocker sweep took 294 s under vvp against 1.6 s under
 Verilator, so the nf run's 2 ms records would take hours. --sim icarus stays as a
-cross-check. Verilator
-compiles each instance's processes separately, so the testbench runs its sweeps as
-segments on five model instances (70 side-by-side instances took 105 s to build).
+cross-check. Verilator compiles each instance's processes separately, so the testbench
+runs its sweeps as segments on five model instances (70 side-by-side instances took
+105 s to build).
 The default set (gain, if, blocker, profile, nf) ran in 102 s on one core here, 100 s
 of it the nf run's two 2 ms records (tt, make model-check at d846377).
 
