@@ -451,7 +451,9 @@ The model reads 0.23 to 0.28 dB high at every corner; the plan's equations with 
 quarter-period duty read 0.51 to 1.15 dB high (design notes). The model's large-signal
 parts leave its small-signal gain where it was: its conversion gain in `make model-check`
 at d846377 (31.82 / 32.34 / 31.90 / 30.71 dB) is within 0.02 dB of the figures above,
-0.22 to 0.27 dB above the transistors' (the model bench itself has not been rerun since).
+0.22 to 0.27 dB above the transistors'. The model bench at tt and ss_hot (`signoff sim
+signoff/pudrx.toml model --corner tt,ss_hot -j 2` at 59b472f) gave gain_error_db 0.25 and
+0.27 dB and nf_blocker_db 5.03 and 5.90 dB; ss_cold and ff_hot were not rerun.
 
 B1dB, the blocker level at 21.65 MHz offset that drops the gain by 1 dB, from the model
 and from the transistors, beside each other in `make b1db` (outside CI): the transistors'
