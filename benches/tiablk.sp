@@ -1,7 +1,8 @@
 * pudrx I TIA under a baseband blocker, fed as the model feeds it
 * The receiver with the LO held (every switch off) and the tone off; each I input is fed
 * from the mixer's baseband Thevenin equivalent as the real-number model has it: V_th
-* through R_th (th_kv and th_rth, the model's K_V and R_th at the corner), the tone as
+* through R_th (th_kv and th_rth, the model's K_V and R_th: ff_hot's unless set with --at
+* from model/params/CORNER.txt), the tone as
 * +-K_V V_s at DC and the blocker as K_V V_b at 21.65 MHz, in anti-phase on the two
 * inputs; the sources' middle floats behind 100 pF, as the mixer's DC-blocked RF port.
 * Gain at DC from the two tone polarities, without and with the blocker, over 20 blocker
