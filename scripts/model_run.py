@@ -17,14 +17,15 @@ Simulator: Verilator (--binary --timing, one build job, the C++ at -O2, no -marc
 built once into build/model/verilator-seedN (33 s here) and rebuilt only when the
 sources or the build command change (a stamp holds their digest; a lock keeps parallel
 callers from building at once). Icarus Verilog (iverilog -g2012, vvp) runs the same
-sources to the same printed figures (gain, if, blocker, profile, wake, and nf over a 20 us
-record, noise included), but far too slowly for the set: the blocker sweep took 55 s
-under vvp against 0.5 s under Verilator, and the 20 us noise record 59 s, so the 2 ms
-record would take over an hour. --sim icarus stays as a cross-check. Verilator
-compiles each instance's processes separately, so the testbench runs its sweeps as
-segments on five model instances (70 side-by-side instances took 105 s to build).
-The default set (gain, if, blocker, profile, nf) ran in 37 s on one core here, 35 s
-of it the nf run's two 2 ms records.
+sources to the same printed figures (gain, if, profile and wake at tt, gain and blocker at
+ff_hot, with the model that carries the inverters' devices, the rail and the CMFB), but far
+too slowly for the set: the blocker sweep took 294 s under vvp against 1.6 s under
+Verilator, so the nf run's 2 ms records would take hours. --sim icarus stays as a
+cross-check. Verilator compiles each instance's processes separately, so the testbench
+runs its sweeps as segments on five model instances (70 side-by-side instances took
+105 s to build).
+The default set (gain, if, blocker, profile, nf) ran in 102 s on one core here, 100 s
+of it the nf run's two 2 ms records (tt, make model-check at d846377).
 
 --dt sets the model's fixed step (default 0.5 ns, the model's own); --seed the nf run's
 noise seed (a module parameter, so each seed is its own build); --nf-record the nf
@@ -54,7 +55,8 @@ DEFAULT_TESTS = ("gain", "if", "blocker", "profile", "nf")
 FIGURES = {
     "gain": ("conv_gain_db", "conv_gain_eq_db", "dvi_mv", "dvq_mv", "vcm_v", "i_tia_ma"),
     "if": ("gain_if_db", "gain_if_q_db", "iq_phase_deg", "iq_gain_imbalance_db"),
-    "blocker": ("conv_gain_blk_ref_db", "gain_drop_6dbm_db", "b1db_dbm"),
+    "blocker": ("conv_gain_blk_ref_db", "gain_drop_6dbm_db", "b1db_dbm", "vddt_shift_6dbm_mv",
+                "cm_shift_6dbm_mv"),
     "profile": ("gain_0m1_db", "bw_3db_mhz", "rej_21m65_db"),
     "nf": ("nf_db", "nf_blocker_db", "nf_record_us", "vn_out_i_nv_rthz"),
     "wake": ("i_tia_pd_ua", "pd_out_v", "wake_out_us", "i_tia_wake_ma"),
@@ -62,8 +64,10 @@ FIGURES = {
 CURVES = {"blocker": (("blocker_sweep.csv", 31),), "profile": (("profile.csv", 26),)}
 
 # parameters the model reads (pudrx.sv); any other name in a file is an error
-TIA_KEYS = ("A0", "GO", "CO", "FG", "RF", "CF", "CBB", "VCM", "VUP", "VDN", "PUP", "PDN", "EN")
-REQUIRED = ("RSW", "DUTY", "TEMP_K", "ICORE", "T_WAKE") + tuple(
+TIA_KEYS = ("A0", "GO", "CO", "FG", "RF", "CF", "CBB", "VCM", "EN", "VT0", "VG0", "AF", "GRES",
+            "ISN", "VTN", "NN", "LN", "VKN", "MN", "ISP", "VTP", "NP", "LP", "VKP", "MP", "GBP",
+            "GS", "CT", "GCM", "GCMT", "ICM")
+REQUIRED = ("RSW", "DUTY", "TEMP_K", "ICORE", "T_WAKE", "VDD") + tuple(
     f"{p}_{k}" for p in ("I", "Q") for k in TIA_KEYS)
 OPTIONAL = ("RS", "KV", "VCM_PD", "F_LO", "TRIM")   # TRIM: the testbench's code for i_tia
 NF_RECORD = 2.0e-3
