@@ -1,29 +1,118 @@
-Second review of the pudrx plan
-===============================
+=====================================
+pudrx design review: cases and status
+=====================================
 
-Cases raised by reading the plan and the specification, each checked against the
-benches as built. The cases below held for the plan; each stands as a row or a rule
-of the project's own configuration (``signoff/pudrx.toml``) and of the benches.
+1. Review table
+===============
 
-1. A bias settled in a wrong state passed the start-up and wake rows
---------------------------------------------------------------------
+The table holds every case raised against the plan and the design: the plan's design
+review (F1 to F8), the second review of the plan, the review of the first cut and the
+review of the receiver as signed off. Severity is high where a binding row could fail
+or pass falsely, medium where a figure or check of the project's own was wrong, and low
+for cost and process. "CI run" is the clean-clone ``.ci/run`` named in the README's
+results.
 
-The start-up and wake benches judged the replica current only against its own value
-later in the same run, so a reference parked at a fraction of its current (its start-up
-letting go too early) would settle, look steady and pass; the extra check that every
-sample starts ran at ss_cold only. Both benches now also print ``irep_err_pct``, the
-final replica current against its nominal 180 uA at the code the trim search chose for
-that corner and sample, and the project's rows ``bias_state_startup`` and
-``bias_state_wake`` (every corner) and ``bias_state_startup_mismatch`` and
-``bias_state_wake_mismatch`` (20 fixed-seed samples at ss_cold) bound it at 10%.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 33 24
 
-2. Only the trim bench set the trim code
-----------------------------------------
-
-The common stimulus gave no code, so the gain, noise and blocker rows would have been
-judged at mid-scale, not at the code the part uses after trim: at a fast corner the TIA
-would carry more current than the trimmed part, and at a slow one less. Every bench
-that runs the receiver now starts with the trim search (``benches/trim_search.inc``):
-at 27 C and 1.8 V it chooses the code whose replica current lies closest to nominal,
-for that process corner and mismatch sample, then returns to the corner's own supply
-and temperature and holds the code for the rest of the run.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The follower and inverter stack needs more than 1.62 V at ss_cold with a PMOS
+       follower
+     - high
+     - One native NMOS follower, no PMOS follower; the rail VDDT set by a current source
+     - Rows conv_gain, nf_dsb, blocker_gain_drop at every corner; crossings' rows
+       rail_headroom, tia_swing_up, tia_swing_dn (CI run)
+   * - F2
+     - Follower currents absorb the supply, so the trimmed current fails
+     - high
+     - Every TIA current a mirror of I_ref; the replica holds the rail source
+     - Row tia_iq_trimmed, 20 samples at each corner (CI run); ``make trim``
+   * - F3
+     - C_BB of 10 pF makes the mixer sample; the equations do not hold
+     - high
+     - C_BB 51 to 58 pF; Z_in equations for a window below a quarter period with the
+       RF node's capacitance (``scripts/budget.py``, measured at tt): 4.8 ohm from the
+       s11 bench against 10 ohm
+     - ``make test-scripts`` (equations' tests); benches rfcap, lowindow
+       (``benches/rfnode.toml``) at tt
+   * - F4
+     - The S11 bench measured LO-coherent terms with the match
+     - high
+     - Z_in from the 0/180 deg differences of the RF phasors
+     - Fault f4_s11_tone_off (``make s11-check`` prints "S11 undefined"), CI run
+   * - F5
+     - CMOS switch at mid-rail and the LO budget
+     - medium
+     - Native NMOS switch; R_sw printed per corner
+     - Gain and dcstack benches; row active_power (CI run)
+   * - F6
+     - The TIA halves sit at their trip point in power-down
+     - high
+     - Follower drain switches, gate clamps, holds
+     - Row pd_current; fault f6_tia_pd_switch (CI run)
+   * - F7
+     - RF floats in power-down and recovers too slowly
+     - high
+     - Keeper on VKEEP; RF clamp active only while on
+     - Rows wake_time, wake_rf0, wake_rfvdd; crossings' wake rows (CI run)
+   * - F8
+     - The reference parks in its low-current state
+     - high
+     - Start-up senses the PNP branch and re-arms at release
+     - Rows bias_startup, bias_startup_mismatch; fault f8_startup_injector (CI run)
+   * - Second review, 1
+     - A bias settled in a wrong state passed the start-up and wake rows
+     - high
+     - Replica current against its nominal at the chosen code
+     - Rows bias_state_startup, bias_state_wake and their mismatch rows (CI run)
+   * - Second review, 2
+     - Only the trim bench set the trim code
+     - high
+     - Every receiver bench starts with the trim search
+     - ``benches/trim_search.inc`` in every receiver bench (CI run)
+   * - First cut, crossings
+     - Blocker compression at fs, 1.62 V, 85 C (3.10 dB); precharged wake at sf, 1.98 V,
+       85 C (3.7 us); LO phases overlapping at ff, 1.98 V, -40 C (-1.5 ps)
+     - high
+     - Output CM at VDDT/2; RF clamp; LO buffers interlocked
+     - ``signoff/crossings.toml`` (CI run); the 41-crossing sweep (README)
+   * - First cut, blocker under mismatch
+     - The headline row was judged at nominal only
+     - medium
+     - Five fixed-seed samples at ff_hot
+     - Row blocker_gain_drop_mismatch (CI run)
+   * - First cut, noise source
+     - The noise bench's switch share of R_th was a fixed 40 ohm
+     - medium
+     - R_sw measured at the corner
+     - Row nf_dsb (CI run)
+   * - Receiver, CI budget
+     - ``.ci/run`` used 290 core-minutes; on two cores it would not finish in 120 minutes
+     - low
+     - The 180 deg runs of the gain, S11 and model benches start from the mirrored
+       state of the 0 deg run; shorter windows where the specification sets none. Not
+       met: the blocker rows alone need about 100 core-minutes (README, simulation cost)
+     - Pending row ci_budget; ``scripts/run_times.py`` on the CI run
+   * - Receiver, model compression
+     - The model compressed 2.3 to 2.5 dB later than the transistors
+     - medium
+     - See the model's section of the README
+     - ``make b1db``; row model_b1db and its fault (CI run)
+   * - Receiver, planted faults
+     - No fault moved a figure of the model; none was in the layout alone
+     - medium
+     - Fault cf_mim_unit (C_F's unit, schematic and layout alike); fault
+       layout_lo_crossed (two LO lines crossed in the layout script)
+     - ``signoff/pudrx.toml`` and ``signoff/core.toml`` faults (CI run)
+   * - Receiver, configurations
+     - Design aids stood in ``signoff/`` beside what CI signs off
+     - low
+     - Moved beside their benches (``benches/unit/``, ``benches/sweep.toml``,
+       ``layout/blocks.toml``)
+     - ``.ci/run`` runs every file in ``signoff/``

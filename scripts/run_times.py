@@ -9,7 +9,7 @@
 Wall time comes from file times (one ngspice thread a run), so it measures the
 machine as loaded during the run. Time points and Newton iterations come from
 the `rusage traniter tranpoints` lines that every transient of the benches
-prints, so they do not depend on the machine. Fault reruns (faults/) count as
+(decks and command benches alike) prints, so they do not depend on the machine. Fault reruns (faults/) count as
 a bench of their own.
 """
 import re
@@ -32,16 +32,18 @@ def work(run):
 
 
 def seconds(run):
-    cmd, log = run / "run.log.cmd", run / "run.log"
-    if not cmd.exists() or not log.exists():
-        return None
-    return max(0.0, log.stat().st_mtime - cmd.stat().st_mtime)
+    for name in ("run.log", "command.log"):
+        cmd, log = run / f"{name}.cmd", run / name
+        if cmd.exists() and log.exists():
+            return max(0.0, log.stat().st_mtime - cmd.stat().st_mtime)
+    return None
 
 
 def runs(folder):
     """(bench, run name, seconds, points, iterations) for every run of the folder."""
     for bench in sorted((folder / "spec").glob("*")):
-        for run in sorted(p for p in bench.glob("*") if (p / "run.log").exists()):
+        for run in sorted(p for p in bench.glob("*")
+                          if (p / "run.log").exists() or (p / "command.log").exists()):
             yield (bench.name, run.name, seconds(run), *work(run))
     faults = folder / "faults"
     if faults.is_dir():

@@ -361,7 +361,7 @@ benches live in `benches/unit/` with their configurations `benches/unit/*.toml` 
   two-port at tt), so the model's gain dropped 8.2 dB at -6 dBm. Fix: the
   transconductance stays linear and the limit acts on the output, as a conductance that
   rises near the rails (G_O N(y), N the inverse of L): 0.06 dB at -6 dBm at tt.
-- **The model compressed 2.3 to 2.5 dB late under the blocker.** B1dB of the model was
+- **The model compressed 2.3 to 2.5 dB late under the blocker.** (The two probes blkprobe and tiablk ran from signoff/pudrx.toml at the commits named; they now sit in benches/compression.toml.) B1dB of the model was
   +1.4 dBm at tt and -1.6 dBm at ff_hot against the transistors' -0.9 and -4.1 dBm, so its
   nf_blocker figure was read where the transistors are past compression. The runs at
   ff_hot, where the transistors compress first:
@@ -442,3 +442,56 @@ benches live in `benches/unit/` with their configurations `benches/unit/*.toml` 
   next (the bench keeps such values in `set` variables), and a `foreach` list holding
   "1e+06" stopped the loop: the bench unrolls its runs in Python and writes frequencies
   as 1e6.
+
+## Simulation cost of the LO benches
+
+The runs behind these notes are `signoff sim signoff/pudrx.toml BENCH --corner C` on this
+8-core machine with other simulations sharing it (so times are loaded times), and plain
+ngspice runs of decks that signoff wrote, started with signoff's own `.spiceinit`
+(HSPICE-compatible mode); runs without it are marked as such.
+
+- **The LO buffers set the time step.** With the LO running, 0.1 us of the receiver takes
+  6,733 accepted and 1,877 rejected time points and 34,170 Newton iterations at tt, 0.93 ms
+  an iteration (73 % of it loading the devices). The LO buffers alone with lumped loads take
+  the same 6,732 accepted points: their interlocked chains switch somewhere in every quarter
+  period, so the step stays near 14 ps through the whole cycle and never reaches the 115 ps
+  maximum. Every rejection is a truncation-error rejection (itl4 at 20 or 40 changed no
+  count), and complementary bench clocks without breakpoints of their own changed nothing.
+- **Looser step control moved the blocker's drop beyond its scatter (first attempt,
+  withdrawn).** The blocker bench at ss_hot: default tolerances 0.2297 dB (574 s); reltol
+  3e-4, the converged reference, 0.2151 dB (973 s); trivial changes of the time grid (tmax
+  100 ps, tstep 20 ps, 74 ps clock edges) 0.1815, 0.2111 and 0.2273 dB, so the drop's
+  numerical scatter is about 0.05 dB. Reltol 2e-3 took 32 % less time but read 0.3092 dB, and
+  on the gain bench it moved the conversion gain by -0.26 dB at tt and S11 at tt, 433 MHz by
+  1.5 dB. Without signoff's mode (plain ngspice): trtol 14 read 0.468 dB, chgtol 3e-14
+  0.422 dB, Gear with chgtol 1e-13 0.248 dB at 17 % fewer iterations, and device bypass gave a
+  conversion gain of 23.5 dB against 30.9 dB.
+- **The gain and S11 settled 0.5 us for both tone phases (second attempt, kept).** Runs of
+  1.5 us with the tone at 0 and 180 deg show the tone's baseband response settling as one
+  pole, 107 ns at tt and 85 ns at ff_hot; the settled conversion gain is 31.637 dB at tt and
+  30.505 dB at ff_hot, and the gain bench's window read 0.043 and 0.010 dB low. Fix: the
+  180 deg run starts from the 0 deg run's final state with each pair of TIA inputs and
+  outputs exchanged, which is what half an LO period does to the circuit (benches/preset.inc),
+  and reads 20 cycles after 0.05 us. The gain reads 0.021 dB low at tt for 58 % fewer
+  iterations. The gain's window is 20 LO cycles (the specification fixes 100 cycles for the
+  blocker only).
+- **The preset run was kicked at its start.** First cut: the Q outputs jumped by -8.5 mV at
+  t = 0 and recovered over 0.2 us, with the tone on or off. Two causes. The bench clocks
+  started all low, so phase 3 was on in the operating point, and its first turn-off returned
+  channel charge it had never drawn (the I path, whose phase 0 switch starts from off, had no
+  kick); and the 100 pF DC block held the operating point's charge, some 5 mV off the running
+  average of the RF node. Fix: the stimulus' lo_ss starts LOQ_N high, so every switch is off
+  in the operating point and phase 0 follows at once, and the DC block's two sides are
+  preset too. The I differential of the preset run then stays within 0.2 % of its start.
+- **A preset blocker run read the drop low (withdrawn).** The blocker's 180 deg runs were
+  started from the 0 deg runs' instantaneous final state half a period on, mirrored, with the
+  blocker advanced by 189 deg, for 23 % fewer iterations. The drop read 0.175 / 0.186 /
+  0.496 dB at tt / ss_hot / ff_hot against 0.221 / 0.230 / 0.565 dB. Cause: the blocker's
+  even-order current moves the rail VDDT on a slow time constant, VDDT is not among the
+  preset nodes, and the preset run compresses less. The blocker bench keeps its four runs
+  from the operating point.
+- **S11 after 0.4 us (kept).** With the 180 deg run preset, S11 after 0.4 / 0.5 us of
+  settling at tt, 433 MHz -14.59 / -14.51 dB, 470 MHz -14.10 / -13.96 dB; at ss_hot,
+  470 MHz -10.54 / -10.31 dB, against the figure's scatter of 0.6 dB between solvers. The
+  tone-off check still holds: the exchanged start leaves under 1 uA of current difference,
+  and S11 is defined only above 10 uA (the tone gives about 120 uA).
