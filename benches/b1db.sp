@@ -53,6 +53,7 @@ foreach b_k 0 1 2 3 4 5 6
       alterparam rf_ph = $b_ph
       reset
       tran 10p $b_t2 0 $b_tm
+      rusage traniter tranpoints
       meas tran b_ip avg v(bbi_p) from=$b_t1 to=$b_t2
       meas tran b_in avg v(bbi_n) from=$b_t1 to=$b_t2
       meas tran b_qp avg v(bbq_p) from=$b_t1 to=$b_t2

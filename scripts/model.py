@@ -237,6 +237,7 @@ alterparam rf_ph = {ph}
 alterparam m_d = {d}
 reset
 tran 10p $x_t2 0 $x_tm
+rusage traniter tranpoints
 """
 MIXER_MEAS = """meas tran x_avg avg i(v{src}) from=$x_t1 to=$x_t2
 let x_0 = i(v{src})[0]
