@@ -139,22 +139,20 @@ b1db: pex-netlist
 	@for c in $(CORNERS); do test -s model/params/$$c.txt || \
 	  { echo "make b1db: model/params/$$c.txt missing (make model-params)" >&2; exit 1; }; done
 	echo $(B1DB_LEVELS) | tr ' ' '\n' | xargs -P 3 -I{} sh -c 'set -- $$(echo {} | tr : " "); \
-	  $(SIM) b1db --corner $$1 --at b1_lo=$$2 --at b1_step=$$3 --at b1_n=$$4 --out build/signoff/b1dbsweep_$$1'
+	  $(REC) $(SIM) b1db --corner $$1 --at b1_lo=$$2 --at b1_step=$$3 --at b1_n=$$4 --out build/signoff/b1dbsweep_$$1'
 	python3 scripts/b1db.py
 
-# The transistor runs behind the datasheet's curves, at tt (the blocker also at ff_hot) on
-# the extracted core, outside CI; each through `scripts/datasheet.py record`, which writes
-# its command and commit into the run's folder. About 45 minutes on 3 cores.
+# The transistor runs behind the datasheet's curves, at tt on the extracted core, outside
+# CI; each through `scripts/datasheet.py record`, which writes its command and commit into
+# the run's folder. The blocker curve comes from make b1db's runs.
 REC := python3 scripts/datasheet.py record --
 curves: pex-netlist
 	$(REC) $(SIM) gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo
-	$(REC) $(SIM) blocker --corner tt --at blk_dbm=-3,-1,1,3 --samples 0 -j 3 --out build/signoff/b1db_tt
-	$(REC) $(SIM) blocker --corner ff_hot --at blk_dbm=-5,-4,-3,-1 --samples 0 -j 3 --out build/signoff/b1db_ff
 	$(REC) $(SIM) noise --corner tt --at f_if=1e4,2e4,5e4,1e5,2e5,5e5,1e6,2e6,5e6,1e7,2e7 -j 3 --out build/signoff/ds_nf
 	$(REC) $(SIM) wakewave --corner tt --out build/signoff/ds_wake
 	seq 0 15 | xargs -P 3 -I{} env PUDRX_TRIM_CODE={} $(REC) $(SIM) trimcode --corner tt --out build/signoff/ds_trim_{}
 
 # doc/datasheet.md and doc/datasheet/*.png from the last runs: spec/ (the last sign-off
-# run), the curve runs (make curves) and the model's runs (make model-check).
+# run), the curve runs (make curves, make b1db) and the model's runs (make model-check).
 datasheet:
 	python3 scripts/datasheet.py

@@ -102,8 +102,12 @@ results.
    * - Receiver, model compression
      - The model compressed 2.3 to 2.5 dB later than the transistors
      - medium
-     - See the model's section of the README
-     - ``make b1db``; row model_b1db and its fault (CI run)
+     - The inverters as device laws fitted to block runs (their g_m and output
+       conductance vary over the swing), the rail VDDT as a node, the CMFB and the RF
+       node's floating common mode: B1dB within 0.82 dB of the transistors' at every
+       corner (``make b1db`` at f83595d). The mixer's own compression at the slow
+       corners is not carried
+     - ``make b1db``; row model_b1db at ff_hot and fault cf_mim_unit (CI run)
    * - Receiver, planted faults
      - No fault moved a figure of the model; none was in the layout alone
      - medium

@@ -48,10 +48,9 @@ F_IF = (1e4, 2e4, 5e4, 1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2e7)
 TRIM_RUN = "build/signoff/ds_trim_{code}"      # trimcode bench at tt, PUDRX_TRIM_CODE
 CODES = range(16)
 WAKE_RUN = "build/signoff/ds_wake"             # wakewave bench at tt
-BLOCKER_RUNS = {"tt": ("build/signoff/b1db_tt", (-3.0, -1.0, 1.0, 3.0)),
-                "ff_hot": ("build/signoff/b1db_ff", (-5.0, -4.0, -3.0, -1.0))}
+B1DB_RUN = "build/signoff/b1dbsweep_{corner}"  # b1db bench at each corner (make b1db)
 MODEL_DIR = "build/model/{corner}"             # the model runner's output (make model-check)
-# the model's blocker lines at BLOCKER_RUNS' corners; its filtering profile at all four
+# the model's blocker lines and its filtering profile at all four corners
 MODEL_WHAT = "the model's curves: make model-check, each scripts/model_run.py run through record"
 
 I_NOM_MA = 208 * 18e-3      # TIA pair quiescent current, 208 units of I_ref = 18 uA
@@ -389,13 +388,31 @@ def curve_wake(plt):
     return rec, fig_, save(plt, fig, "wake", [rec])
 
 
+def b1db_points(corner):
+    """(level, drop) points and B1dB of the b1db bench's run at a corner (make b1db)."""
+    folder = Path(B1DB_RUN.format(corner=corner))
+    logs = sorted((ROOT / folder).glob("spec/b1db/*/run.log"))
+    if len(logs) != 1:
+        fail(f"{folder}: {len(logs)} b1db run logs where one was expected (make b1db)")
+    fig = figures(logs[0].relative_to(ROOT))
+    pts = []
+    for k in range(1, 20):
+        if f"blk_dbm_{k}" not in fig:
+            break
+        if f"gain_drop_db_{k}" not in fig:
+            fail(f"{logs[0]}: level {k} has no gain_drop_db_{k}")
+        pts.append((fig[f"blk_dbm_{k}"], fig[f"gain_drop_db_{k}"]))
+    if len(pts) < 2:
+        fail(f"{logs[0]}: fewer than two blocker levels")
+    return folder, pts
+
+
 def curve_blocker(plt, values):
     recs, trans, model, b1db = [], {}, {}, {}
     six = {w: v for w, v, _ in values.get("blocker_gain_drop", [])}
-    for corner, (folder, levels) in BLOCKER_RUNS.items():
+    for corner in CORNERS:
+        folder, pts = b1db_points(corner)
         recs.append(run_record(folder))
-        pts = [(lv, figure(sweep_log(folder, "blocker", corner, "blk_dbm", lv), "gain_drop_db"))
-               for lv in levels]
         if corner not in six:
             fail(f"spec/values.csv: no blocker_gain_drop at {corner}")
         pts.append((-6.0, six[corner]))
@@ -406,7 +423,7 @@ def curve_blocker(plt, values):
         recs.append(run_record(mdir))
         b1db[corner] = (interp_cross(trans[corner], 1.0), interp_cross(model[corner], 1.0))
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    for k, corner in enumerate(BLOCKER_RUNS):
+    for k, corner in enumerate(CORNERS):
         c = COLOURS[corner]
         ax.plot([p[0] for p in model[corner]], [p[1] for p in model[corner]], "-", lw=0.9,
                 color=c, label=f"{corner}, model")
@@ -598,9 +615,20 @@ def joined(pairs, unit, xunit, xscale=1.0):
                      for x, v in pairs)
 
 
+def b1db_table(b1db):
+    rows = ["| Corner | B1dB, transistors | B1dB, model | Model - transistors |",
+            "|---|---|---|---|"]
+    for c in CORNERS:
+        bt, bm = b1db[c]
+        if bt is None or bm is None:
+            fail(f"B1dB at {c} not bracketed by the sweep (transistors {bt}, model {bm})")
+        rows.append(f"| {c} | {bt:.2f} dBm | {bm:.2f} dBm | {bm - bt:+.2f} dB |")
+    return "\n".join(rows)
+
+
 def blocker_text(trans, b1db):
     lines = []
-    for c in BLOCKER_RUNS:
+    for c in CORNERS:
         bt, bm = b1db[c]
         top = max(x for x, _ in trans[c])
         lines.append(f"{c}: B1dB {bt:.1f} dBm from the transistor points (linear between the "
@@ -741,9 +769,17 @@ Run: {names_run(lo_rec)}.
 
 ![Gain drop against blocker level]({png_blk})
 
-Blocker at f_LO + 21.65 MHz, with the -40 dBm tone. Points: the blocker bench (transistors)
-at tt and ff_hot, and at -6 dBm the sign-off run's figure; lines: the real-number model's
-blocker sweep at the same corners. {blocker_text(blk_t, b1db)}
+Blocker at f_LO + 21.65 MHz, with the -40 dBm tone. Points: the b1db bench (transistors,
+three levels about each corner's 1 dB point; `make b1db`) and at -6 dBm the sign-off run's
+figure; lines: the real-number model's blocker sweep at the same corners.
+
+B1dB, the headline figure, is the blocker level that drops the gain by 1 dB, linear
+between the two levels that bracket 1 dB. The following table gives it at each corner
+from the transistors and from the model.
+
+{b1db_table(b1db)}
+
+{blocker_text(blk_t, b1db)}
 Runs: {"; ".join(names_run(r) for r in blk_recs)}; the -6 dBm points: {SPEC_RUN_SHORT}.
 
 ### Filtering profile (model)

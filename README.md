@@ -327,24 +327,35 @@ sf_198_85_l, and the LO gap at ff_198_m40_h.
 ### Equations against benches (design review F3)
 
 C_BB is 51 to 58 pF per node, so 4 (R_s + R_sw) C_BB is about 12 ns, five LO periods,
-and the baseband nodes average. The plan's equations (`scripts/budget.py`) with A, R_F
-and R_sw of the extracted core at tt (dcstack bench in the sweep above: A = 22.01,
-Z_in = 250.5 ohm, so R_F = Z_in (1 + A) = 5.764 kohm; R_sw = 8.158 ohm), against the
-benches at tt in the run under Results:
+and the baseband nodes average. The equations (`scripts/budget.py`) take A, R_F and R_sw
+of the extracted core at tt (dcstack bench in the sweep above: A = 22.01, Z_in = 250.5
+ohm, so R_F = Z_in (1 + A) = 5.764 kohm; R_sw = 8.158 ohm). The plan's Z_in leaves out two
+terms, both measured at tt on the extracted core at commit 20026d8: the RF node carries
+843 fF of its own beside the 0.5 pF pad with every switch off (`signoff sim
+benches/rfnode.toml rfcap --corner tt`), and each switch conducts for 0.2105 of the LO
+period (`signoff sim benches/rfnode.toml lowindow --corner tt`). The script solves the four
+paths with a window below a quarter period and a capacitance at the RF node. The table
+gives Z_in at the pin with neither term, with each alone and with both, against the s11
+bench at tt, 433 MHz (55.47 - j19.23 ohm in the run under Results; `python3
+scripts/budget.py --a 22.01 --rf 5764 --rsw 8.158 --duty 0.2105 --cnode 843e-15 --bench
+55.467-19.231j`).
 
-| Quantity | Equations | Bench (tt, 433 MHz) | Difference |
-|---|---|---|---|
-| Conversion gain | 32.27 dB | 31.57 dB (gain) | 0.70 dB |
-| Z_in at the RF pin, with the bench's 0.5 pF pad | 47.5 - j3.1 ohm | 55.8 - j19.8 ohm (s11) | 18.7 ohm |
+| Equations | Window | C_node | Z_in | Apart from the bench |
+|---|---|---|---|---|
+| the plan's | 0.25 | - | 47.5 - j3.1 ohm | 18.0 ohm |
+| four paths, pad only | 0.25 | 0 | 48.8 - j2.9 ohm | 17.6 ohm |
+| window alone | 0.2105 | 0 | 61.9 - j8.0 ohm | 12.9 ohm |
+| capacitance alone | 0.25 | 843 fF | 45.9 - j7.0 ohm | 15.5 ohm |
+| both | 0.2105 | 843 fF | 53.6 - j15.5 ohm | 4.2 ohm |
 
-`python3 scripts/budget.py --a 22.01 --rf 5764 --rsw 8.158`. The gain agrees within
-1 dB; Z_in does not agree within the review's 10 ohm. In parallel form the bench's Z_in
-is 62.9 ohm with 2.08 pF, of which the pad is 0.5 pF; the equations hold no other
-capacitance at the RF node, where the extraction puts 365 fF of wiring beside the four
-switches' junctions, and they assume each switch on for a quarter period, where the
-interlocked LO buffers leave it on for about 20 % at VDD/2 (Blocks). Neither term has
-been put into the equations or measured on its own, so which of them makes the 18.7 ohm
-is not shown. This stands in `signoff/pending` (f3_zin).
+Neither term alone comes within the review's 10 ohm; together they come within 4.2 ohm
+(2.3 to 4.8 ohm over the lowindow bench's three measures of the window and the s11
+bench's figures before and after its settling changed). With the same inputs the
+equations give the model bench's R_th and K_V (247.0 ohm and 0.889 against 250.9 ohm and
+0.886). The plan's Z_in also places R_sw beside R_sh, where the four-path solution has it
+in series, 2.6 ohm higher (design notes). The conversion gain from the plan's equations
+is 32.27 dB against the gain bench's 31.62 dB at tt (0.65 dB apart). `make test-scripts`
+(part of `make test`) checks the equations against known answers.
 
 ### The real-number model (model/pudrx.sv)
 
