@@ -9,8 +9,8 @@ The table holds every case raised against the plan and the design: the plan's de
 review (F1 to F8), the second review of the plan, the review of the first cut and the
 review of the receiver as signed off. Severity is high where a binding row could fail
 or pass falsely, medium where a figure or check of the project's own was wrong, and low
-for cost and process. "CI run" is the clean-clone ``.ci/run`` named in the README's
-results.
+for cost and process. "CI run" is the clean-clone ``.ci/run`` of commit 03773c9, whose
+figures are in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +37,8 @@ results.
      - C_BB of 10 pF makes the mixer sample; the equations do not hold
      - high
      - C_BB 51 to 58 pF; Z_in equations for a window below a quarter period with the
-       RF node's capacitance (``scripts/budget.py``, measured at tt): 4.8 ohm from the
-       s11 bench against 10 ohm
+       RF node's capacitance (``scripts/budget.py``, measured at tt): 4.2 ohm from the
+       s11 bench of the CI run against 10 ohm
      - ``make test-scripts`` (equations' tests); benches rfcap, lowindow
        (``benches/rfnode.toml``) at tt
    * - F4
@@ -96,8 +96,9 @@ results.
      - ``.ci/run`` used 290 core-minutes; on two cores it would not finish in 120 minutes
      - low
      - The 180 deg runs of the gain, S11 and model benches start from the mirrored
-       state of the 0 deg run; shorter windows where the specification sets none. Not
-       met: the blocker rows alone need about 100 core-minutes (README, simulation cost)
+       state of the 0 deg run; shorter windows where the specification sets none: 197
+       core-minutes, 28 % fewer Newton iterations. Not met against 150: the blocker rows
+       alone need about 95 core-minutes (README, simulation cost)
      - Pending row ci_budget; ``scripts/run_times.py`` on the CI run
    * - Receiver, model compression
      - The model compressed 2.3 to 2.5 dB later than the transistors

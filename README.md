@@ -35,13 +35,16 @@ project's own rows (`signoff/pudrx.toml`), worst over the four corners (tt 1.80 
 ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C) and, where the row says
 so, over fixed-seed mismatch samples; every receiver bench runs at the trim code chosen
 for its corner and sample. Figures from `.ci/run` (which runs `make test`) with an empty
-HOME on a clean clone of commit 5a850a3, on this project's 8-core machine: 48 minutes,
-290 core-minutes of user time, verdicts SIGNOFF PASS for the drawn core, SIGNOFF PASS for
-the crossed corners and SIGNOFF PASS for the receiver; the planted faults of design review
-F4, F6 and F8 were all caught. `spec/` holds the receiver run's table and values (written
-by signoff, copied by `make spec`). Every figure that the earlier runs also had (`.ci/run`
-on clean clones of f49f137 and bcfa04f) came out the same to the last digit; the new ones
-are the model's rows.
+HOME on a clean clone of commit 03773c9, on this project's 8-core machine with nothing
+else running: 34 minutes, 197 core-minutes of user plus system time (11,696 s user,
+136 s system), verdicts SIGNOFF PASS for the drawn core, SIGNOFF PASS for the crossed
+corners and SIGNOFF PASS for the receiver; the planted faults F4, F6 and F8 of the design
+review, the C_F slip that the model's B1dB row catches and the LO lines crossed in the
+core's layout script were all caught. `spec/` holds the receiver run's table and values
+(written by signoff, copied from that run). The blocker, noise, trim, wake, start-up,
+loop and LO-gap figures are the same to the last digit as those of the earlier runs
+(5a850a3, f269dd7); the gain, S11, power and model figures moved with their benches'
+settling (Simulation cost, below).
 
 The core (mixer, I TIA, bias) simulates from its extraction in every receiver bench; the
 Q TIA, the LO buffers and the trim DAC, which are not drawn, from their schematics.
@@ -50,18 +53,18 @@ so every receiver row below reads so.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| conv_gain | at least 24 dB | 30.494 dB | ff_hot | met on the schematic |
+| conv_gain | at least 24 dB | 30.476 dB | ff_hot | met on the schematic |
 | nf_dsb | at most 10 dB | 6.3237 dB | ss_hot | met on the schematic |
 | blocker_gain_drop | at most 1 dB | 0.56528 dB | ff_hot | met on the schematic |
 | tia_iq_trimmed | at most 10 % | 4.303 % | ss_cold sample 10 | met on the schematic |
 | wake_time | at most 2 us | 0.90261 us | ss_hot | met on the schematic |
-| active_power | at most 30 mW | 23.012 mW | tt | met on the schematic |
+| active_power | at most 30 mW | 23.017 mW | tt | met on the schematic |
 | pd_current | at most 10 uA | 2.1815 uA | ff_hot | met on the schematic |
 | tia_phase_margin | at least 45 deg | 102.6 deg | ss_cold | met on the schematic |
 | bias_startup | at most 2 us | 0.48859 us | ss_cold | met on the schematic |
-| model_gain | at most 1 dB | 0.2774 dB | ss_hot | met on the schematic |
-| s11 | at most -10 dB | -10.372 dB | ss_hot f_lo=470000000.0 | met on the schematic (stretch) |
-| nf_blocker | at most 15 dB | 5.748 dB | ss_hot | met on the schematic (stretch) |
+| model_gain | at most 1 dB | 0.3029 dB | ss_hot | met on the schematic |
+| s11 | at most -10 dB | -10.541 dB | ss_hot f_lo=470000000.0 | met on the schematic (stretch) |
+| nf_blocker | at most 15 dB | 5.898 dB | ss_hot | met on the schematic (stretch) |
 | bias_state_startup | at most 10 % | 1.536 % | ff_hot | met on the schematic |
 | bias_state_wake | at most 10 % | 1.536 % | ff_hot | met on the schematic |
 | bias_startup_mismatch | at most 2 us | 0.52713 us | ss_cold sample 8 | met on the schematic |
@@ -73,16 +76,17 @@ so every receiver row below reads so.
 | blocker_gain_drop_mismatch | at most 1 dB | 0.56095 dB | ff_hot sample 1 | met on the schematic |
 | lo_gap | at least 5 ps | 41.148 ps | ff_hot | met on the schematic |
 | lo_gap_mismatch | at least 5 ps | 40.639 ps | ff_hot sample 10 | met on the schematic |
+| model_b1db | at least -6 dBm | -4.611 dBm | ff_hot | met on the schematic |
 
-Further figures of that run, at tt / ss_cold / ss_hot / ff_hot: conversion gain 31.57 / 32.11 / 31.63 / 30.49 dB;
+Further figures of that run, at tt / ss_cold / ss_hot / ff_hot: conversion gain 31.62 / 32.05 / 31.60 / 30.48 dB;
 trim code 8 / 11 / 11 / 4; NF 5.26 / 4.66 / 6.32 / 5.91 dB; blocker gain drop 0.22 / 0.19 / 0.23 / 0.57 dB (ff_hot's five
 mismatch samples 0.54 to 0.56 dB); TIA loop margin 105 / 103 / 105 / 107 deg; wake 0.61 / 0.80 / 0.90 / 0.51 us, with RF
 precharged to 0 V 0.74 / 0.89 / 1.01 / 0.59 us and to VDD 0.58 / 0.79 / 0.88 / 0.52 us; start-up 0.29 / 0.49 / 0.47 / 0.19 us; LO gap where the
-switches conduct 79 / 140 / 113 / 41 ps; S11 at 400 / 433 / 470 MHz: tt -14.9 / -14.3 / -14.1 dB; ss_cold -12.9 / -12.6 / -11.9 dB; ss_hot -11.0 / -10.7 / -10.4 dB; ff_hot -15.8 / -15.4 / -15.1 dB. At tt the supplies draw
+switches conduct 79 / 140 / 113 / 41 ps; S11 at 400 / 433 / 470 MHz: tt -15.0 / -14.6 / -14.1 dB; ss_cold -13.2 / -12.8 / -12.5 dB; ss_hot -11.3 / -10.9 / -10.5 dB; ff_hot -16.0 / -15.6 / -15.2 dB. At tt the supplies draw
 8.01 mA (VDDA, of which 3.79 mA in each TIA) and 4.77 mA (VDDLO): 23.0 mW; power-down current at ff_hot 2.18 uA.
-The model's conversion gain 31.83 / 32.34 / 31.91 / 30.72 dB, 0.25 / 0.23 / 0.28 / 0.23 dB above the transistors'
-(row model_gain); its noise figure with a 0 dBm blocker 4.94 / 4.14 / 5.75 / 5.65 dB (stretch row nf_blocker;
-the real-number model, below).
+The model's conversion gain 31.82 / 32.34 / 31.90 / 30.71 dB, 0.20 / 0.29 / 0.30 / 0.24 dB above the transistors'
+(row model_gain); its noise figure with a 0 dBm blocker 5.03 / 4.20 / 5.90 / 5.89 dB (stretch row nf_blocker); its
+B1dB at ff_hot -4.61 dBm (row model_b1db; the real-number model, below).
 
 The drawn core alone (`signoff/core.toml`): DRC (KLayout and Magic), LVS (netgen) and
 extraction pass, and the TIA loop's phase margin on Magic's netlist as extracted is
@@ -96,11 +100,16 @@ Two commands, from a clone, on a machine with the tools below:
     make typ LO=433MHz     # the main job: conversion gain, S11 and supply current at tt
     make test              # the tests: the whole sign-off run, as CI runs it
 
-`make test` draws the core (`make layout`), extracts it (`make pex-netlist`), then runs
-`signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and `signoff/pudrx.toml`;
-each run's last line is its verdict; on 8 cores it takes about 48 minutes (Results). `.ci/run` installs make and Python from Debian,
-checks that every tool below is on the machine, prints `signoff/pending` and runs
-`make test`.
+`make typ LO=433MHz` takes about 5 minutes on 3 cores: 313 s of wall time (595 s of
+user time) at commit 3dc852b on this machine with two other simulations running, of
+which about 80 s are the layout, its extraction and signoff's own LVS, and the rest the
+gain, s11 and power benches side by side. `make test` draws the core (`make layout`),
+extracts it (`make pex-netlist`), runs the measurement scripts' own tests (`make
+test-scripts`), then `signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and
+`signoff/pudrx.toml`; each run's last line is its verdict. On 8 cores it takes about 34
+minutes and 197 core-minutes (Results); on 2 cores of this speed, about 100 minutes.
+`.ci/run` installs make and Python from Debian, checks that every tool below is on the
+machine, prints `signoff/pending` and runs `make test`.
 
 Tools the project needs (all but make and Python are the machine's own; `.ci/run` fails
 plainly if one is missing):
@@ -151,11 +160,10 @@ at the 41 crossed corners (below).
 ## Pending
 
 `signoff/pending` lists every figure not yet met, with its worst figure and reason, and
-every part of the specification not built yet; CI prints it. Now it holds design review
-F3's Z_in comparison (f3_zin: the equations and the s11 bench 18.7 ohm apart at tt, against
-10 ohm; Equations against benches, below) and the simulation budget (ci_budget: `.ci/run`
-uses more than the 200 core-minutes aimed at; Simulation cost and settling, below). Every
-row, cell, bench and fault of the specification is built.
+every part of the specification not built yet; CI prints it. Now it holds the simulation
+budget only (ci_budget: `.ci/run` used 197 core-minutes against the 150 aimed at;
+Simulation cost, below). Every row, cell, bench and fault of the specification is built,
+and design review F3's Z_in comparison is closed (Equations against benches, below).
 
 ## Design
 
@@ -453,18 +461,16 @@ Results:
 
 | Corner | CG transistors | CG model | gain_error_db (row model_gain, at most 1 dB) | nf_blocker_db (stretch, at most 15 dB) |
 |---|---|---|---|---|
-| tt | 31.57 dB | 31.83 dB | 0.25 | 4.94 |
-| ss_cold | 32.11 dB | 32.34 dB | 0.23 | 4.14 |
-| ss_hot | 31.63 dB | 31.91 dB | 0.28 | 5.75 |
-| ff_hot | 30.49 dB | 30.72 dB | 0.23 | 5.65 |
+| tt | 31.62 dB | 31.82 dB | 0.20 | 5.03 |
+| ss_cold | 32.05 dB | 32.34 dB | 0.29 | 4.20 |
+| ss_hot | 31.60 dB | 31.90 dB | 0.30 | 5.90 |
+| ff_hot | 30.48 dB | 30.71 dB | 0.24 | 5.89 |
 
-The model reads 0.23 to 0.28 dB high at every corner; the plan's equations with the
+The model reads 0.20 to 0.30 dB high at every corner; the plan's equations with the
 quarter-period duty read 0.51 to 1.15 dB high (design notes). The model's large-signal
-parts leave its small-signal gain where it was: its conversion gain in `make model-check`
-at d846377 (31.82 / 32.34 / 31.90 / 30.71 dB) is within 0.02 dB of the figures above,
-0.22 to 0.27 dB above the transistors'. The model bench at tt and ss_hot (`signoff sim
-signoff/pudrx.toml model --corner tt,ss_hot -j 2` at 59b472f) gave gain_error_db 0.25 and
-0.27 dB and nf_blocker_db 5.03 and 5.90 dB; ss_cold and ff_hot were not rerun.
+parts leave its small-signal gain where it was: its conversion gain is within 0.02 dB of
+the earlier model's. The transistors' side moved with the gain bench's settling (-0.06 to
++0.05 dB, Simulation cost).
 
 B1dB, the blocker level at 21.65 MHz offset that drops the gain by 1 dB, from the model
 and from the transistors, beside each other in `make b1db` (outside CI): the transistors'
@@ -520,72 +526,111 @@ schematic only.
 
 ### Simulation cost and settling
 
-The gain, blocker and s11 benches simulate the whole receiver with the LO running at
-433 MHz: the LO buffers' edges hold ngspice's step near 15 ps, and each microsecond of
-such a transient takes about 350,000 Newton iterations, about 6 minutes on one core of
-the machine that ran the CI run under Results. The settling before each bench's window
-is the shortest that its figure allows: each figure after 0.5 us and after 0.25 us of
-settling (`signoff sim` at the corner, ngspice's default step control, with the Sparse
-solver that the benches used before KLU; between the two solvers the gains moved at most
-0.06 dB and S11 up to 0.6 dB over the corners, which is the S11 figure's numerical scatter):
+**Where the time goes.** The gain, blocker, s11, power and model benches simulate the
+whole receiver with the LO running at 433 MHz. The LO buffers set ngspice's step: their
+interlocked chains switch somewhere in every quarter period, so the step stays near 14 ps
+through the whole cycle (the buffers alone with lumped loads take the same 6,700
+accepted and 1,900 rejected time points per 0.1 us as the whole receiver). Every other
+device rides on that step, and each Newton iteration evaluates all of them (0.93 ms at
+tt, 73 % of it in the device models). A simulated microsecond costs about 340,000
+iterations, 5 to 6 core-minutes on this machine. Looser step control did not hold the
+figures (below), so the lever is the simulated time.
 
-| Bench | Window | Settling used | Figure after 0.5 / 0.25 us |
-|---|---|---|---|
-| gain | 100 LO cycles | 0.5 us | conversion gain at tt 31.60 / 31.23 dB (-0.37 dB) |
-| blocker | 100 LO cycles (the specification's) | 0.25 us | gain drop at tt 0.236 / 0.227 dB; at ff_hot, the corner nearest the limit, 0.602 / 0.562 dB (0.04 dB low, against 0.4 dB of margin) |
-| s11 | 20 LO cycles | 0.5 us | S11 at tt, 433 MHz, -14.29 / -15.28 dB (1.0 dB) |
-| power | 100 LO cycles | 0.25 us | active power at tt 0.004 mW apart (on the schematic, before the core was drawn) |
+**The floor, count x cost per row.** The rows with the LO running, their runs, the
+simulated time of each run's transients and the total, before and after (the
+specification fixes the blocker's 100-cycle window; it sets no window for the gain, S11
+or power):
 
-The blocker's drop is a difference of two gains that settle alike, so it needs less
-settling than the gain itself. Looser step control was tried and withdrawn: at a charge
-tolerance of 1e-13 C the runs took 41 % fewer iterations but the blocker's drop at
-ss_hot read 0.65 dB against 0.21 dB and S11 at tt moved 1.6 dB (design notes).
-
-The budget of `.ci/run` as count x cost, from the CI run under Results
-(`python3 scripts/run_times.py build/signoff/pudrx build/signoff/crossings
-build/signoff/core` on its clone: each run's wall time with 8 runs sharing 8 cores, one
-ngspice thread each; the two command benches, trim and model, from their run folders'
-file times):
-
-| Configuration | Bench | Runs | Run at tt (min) | All runs (core-min) |
+| Row | Runs | Transients a run, before | Transients a run, now | Simulated, before / now |
 |---|---|---|---|---|
-| pudrx | blocker | 9 | 12.2 | 101.8 |
-| pudrx | s11 | 12 | 4.5 | 64.0 |
-| pudrx | model (command bench) | 4 | 12.3 | 48.4 |
-| pudrx | gain | 4 | 9.3 | 35.8 |
-| pudrx | logap | 24 | 0.4 | 9.7 |
-| pudrx | trim (command bench) | 80 | 0.1 | 7.7 |
-| pudrx | wake | 24 | 0.2 | 4.3 |
-| pudrx | startup | 24 | 0.1 | 3.5 |
-| pudrx | power | 1 | 3.0 | 3.0 |
-| pudrx | noise | 4 | 0.1 | 0.6 |
-| pudrx | wake_rf0 | 4 | 0.1 | 0.6 |
-| pudrx | wake_rfvdd | 4 | 0.2 | 0.6 |
-| pudrx | loop | 4 | 0.1 | 0.3 |
-| pudrx | pdcurrent | 1 | - | 0.1 |
-| crossings | dcstack | 3 | - | 0.5 |
-| crossings | logap | 1 | - | 0.4 |
-| crossings | wake_rfvdd | 2 | - | 0.4 |
-| crossings | wake | 1 | - | 0.2 |
-| core | loop | 4 | 0.8 | 3.2 |
+| conv_gain | 4 | 2 x 0.731 us | 0.546 + 0.096 us | 5.85 / 2.57 us |
+| blocker_gain_drop | 4 | 4 x 0.481 us | 4 x 0.481 us | 7.70 / 7.70 us |
+| blocker_gain_drop_mismatch | 5 | 4 x 0.481 us | 4 x 0.481 us | 9.62 / 9.62 us |
+| s11 (stretch) | 12 | 2 x 0.546 us | 0.446 + 0.096 us | 13.10 / 6.50 us |
+| model_gain | 4 | 2 x 0.731 + 3 x 0.069 us | 0.546 + 0.096 + 3 x 0.069 us | 6.68 / 3.40 us |
+| model_b1db | 1 | - | 3 x 0.069 us | - / 0.21 us |
+| active_power | 1 | 0.481 us | 0.196 us | 0.48 / 0.20 us |
+| Total | | | | 43.4 / 30.0 us |
 
-The table's runs add up to 285 core-minutes of wall time. `time` printed 290
-core-minutes of user time for the whole `.ci/run`, which also holds the planted faults'
-reruns (F4's short S11 run, F6's power-down current and F8's start-ups, each after its own
-extraction) and the layout, DRC, LVS and extraction. That is 90 core-minutes (45 %) over
-the 200 the review aims at. The rows that cost it are those with the LO running:
-blocker_gain_drop at four corners and blocker_gain_drop_mismatch over five samples (36
-transients of 0.48 us, 102 core-minutes), the stretch row s11 at four corners and three
-LO frequencies (24 transients of 0.55 us, 64), conv_gain (8 transients of 0.73 us, 36)
-and model_gain (48): the model bench runs the transistors' conversion gain again, as the
-gain bench does (28 of its 48 core-minutes; at every corner it printed the gain bench's
-figure to the last digit, 31.5748 dB at tt), measures the model's parameters (3.0 to 4.9
-minutes a corner) and runs the model (1.2 to 1.6 minutes, its 2 ms noise records most of
-it; 1.4 to 1.8 minutes of runs since the model carries the inverters' devices, the rail
-and the CMFB, `make model-check` at d846377). Cutting the LO benches further would take a shorter settling than the
-table above allows or looser step control, which moved figures by up to 0.44 dB (design
-notes). On 8 cores the run took 48 minutes; on 2 cores of this speed it would take about
-145 to 150 minutes, over CI's 120 (ci_budget in `signoff/pending`).
+At 5.5 core-minutes a microsecond the locked rows alone (conv_gain, blocker_gain_drop,
+s11, model_gain) now cost about 110 core-minutes and the blocker rows with their mismatch
+samples about 95: the blocker's four runs from the operating point (0 and 180 deg, with
+and without the blocker) and its window stay as they were, so 150 core-minutes cannot be
+reached with every row and sample in place.
+
+**What each bench costs.** `python3 scripts/run_times.py build/signoff/pudrx
+build/signoff/crossings build/signoff/core` on the CI run's clone (after) and on a run of
+the benches of f269dd7 with only the `rusage` lines added (before; that run shared the
+machine with other simulations, so its minutes are loaded minutes). Time points and
+Newton iterations are ngspice's own counts of every transient and do not depend on the
+machine:
+
+| Configuration | Bench | Runs | Before: core-min / time points (k) / iterations (k) | After: core-min / time points (k) / iterations (k) |
+|---|---|---|---|---|
+| pudrx | blocker | 9 | 85.3 / 1,422 / 5,631 | 76.6 / 1,422 / 5,631 |
+| pudrx | s11 | 12 | 61.4 / 1,041 / 4,185 | 28.7 / 517 / 2,079 |
+| pudrx | model | 4 | 53.3 / 549 / 2,181 | 31.7 / 284 / 1,120 |
+| pudrx | gain | 4 | 44.1 / 473 / 1,893 | 11.3 / 208 / 832 |
+| pudrx | logap | 24 | 7.2 / 141 / 397 | 7.7 / 141 / 397 |
+| pudrx | trim | 80 | 7.7 / 17 / 34 | 6.3 / 17 / 34 |
+| pudrx | wake | 24 | 4.4 / 53 / 117 | 3.7 / 53 / 117 |
+| pudrx | modelb1db | 1 | - | 3.4 / 17 / 69 |
+| pudrx | power | 1 | 3.0 / 42 / 165 | 1.0 / 17 / 67 |
+| pudrx | startup | 24 | 2.6 / 20 / 62 | 2.6 / 20 / 62 |
+| pudrx | noise, loop, pdcurrent, wake_rf0, wake_rfvdd | 17 | 3.0 / 18 / 39 | 2.2 / 18 / 39 |
+| pudrx | faults | 4 / 3 | - / 3 / 11 | - / 21 / 79 |
+| crossings | dcstack, logap, wake, wake_rfvdd | 7 | 1.2 / 15 / 37 | 1.3 / 15 / 37 |
+| core | loop | 4 | 4.3 / 0 / 0 | 3.0 / 0 / 0 |
+| Total | | | 278 / 3,790 / 14,750 | 180 / 2,750 / 10,560 |
+
+The whole `.ci/run` took 197 core-minutes of user plus system time after (Results), and
+276 core-minutes in the loaded run before (290 of user time in the quiet CI run of
+5a850a3). Newton iterations fell by 28 %, not by half: the blocker rows hold 5.6 of the
+10.6 million.
+
+**What each attempt gave** (design notes, simulation cost):
+
+1. Step and truncation control, withdrawn. The blocker's drop at ss_hot has a numerical
+   scatter of about 0.05 dB (0.18 to 0.23 dB for trivial changes of the time grid, 0.215 dB
+   at reltol 3e-4). Reltol 2e-3 saved 32 % but read 0.31 dB, and moved the conversion gain
+   by -0.26 dB and S11 by 1.5 dB at tt; trtol, chgtol and device bypass did worse.
+2. The second tone phase started from the first one's settled state, kept. A half LO
+   period exchanges the phases 0 and 2, 1 and 3, and negates the tone, so the 180 deg run of
+   the gain, s11 and model benches starts from the 0 deg run's window averages with each
+   pair of TIA inputs and outputs exchanged and the DC block's charge in place
+   (`benches/preset.inc`), and reads 20 cycles after 0.05 us. The clocks start with every
+   switch off in the operating point (`lo_ss`). The gain's window is 20 LO cycles, S11's
+   settling 0.4 us, the power bench's 0.15 us and 20 cycles.
+3. The same start for the blocker's 180 deg runs, withdrawn: continued from the 0 deg
+   runs' instantaneous state with the blocker advanced by 189 deg, they saved 23 % but read
+   the drop 0.04 to 0.07 dB low, because the blocker moves the rail VDDT on a slow time
+   constant and VDDT is not preset.
+
+**What the cuts moved.** Each figure against the run of f269dd7, at tt and at the corner
+nearest its limit, beside its numerical scatter (Sparse against KLU at the corners: the
+gains 0.06 dB, S11 0.6 dB):
+
+| Figure | tt | Corner nearest the limit | Elsewhere | Scatter |
+|---|---|---|---|---|
+| conversion gain | +0.045 dB (31.575 to 31.620) | ff_hot -0.018 dB | ss_cold -0.064, ss_hot -0.033 dB | 0.06 dB |
+| S11 at 400 / 433 / 470 MHz | -0.14 / -0.25 / -0.04 dB | ss_hot, 470 MHz: -0.17 dB | ss_cold up to -0.63 dB (470 MHz), ff_hot up to -0.16 dB | 0.6 dB |
+| active power | +0.004 mW | (tt only) | | 0.004 mW |
+| model_gain | -0.05 dB | ss_hot +0.03 dB | ss_cold +0.06 dB | |
+| blocker drop, every other row | unchanged to the last digit | | | |
+
+The 1.5 us runs at tt and ff_hot put the settled conversion gain at 31.637 and 30.505 dB:
+the gain bench now reads 0.017 and 0.029 dB low there, where it read 0.062 and 0.011 dB
+low. At ss_cold, whose closed-loop pole is slowest, the 0 deg run's 20-cycle window reads
+lower than the old 100-cycle window, and S11 there moved by its own scatter. Every S11
+moved towards a better match.
+
+**Which rows would have to change to fit 150 core-minutes.** 47 core-minutes must go.
+The costs per run in the CI run: a blocker run 8.5 core-minutes (blocker_gain_drop and each
+of blocker_gain_drop_mismatch's five samples), an s11 run 2.4, a model bench run 7.9 (2.8
+of it the transistors' conversion gain, which repeats the gain bench's), a gain run 2.8.
+For example, blocker_gain_drop_mismatch at fewer samples, or s11 at fewer frequencies or
+corners, would make it fit; every such choice changes a gate and is the specification's
+owner's, so ci_budget stands in `signoff/pending`.
 
 ## Documents
 
@@ -593,8 +638,9 @@ notes). On 8 cores the run took 48 minutes; on 2 cores of this speed it would ta
   electrical characteristics, curves, application notes), generated by `make datasheet`
   (`scripts/datasheet.py`) with its plots in `doc/datasheet/`.
 - `doc/design-notes.md`: every design failure met, with its cause and fix.
-- `doc/review.md`: the design review's findings F1 to F8, the test or run that covers
-  each, and its status; `doc/design_review.rst`: the cases of the second review.
+- [`doc/design_review.rst`](doc/design_review.rst): the design review's table, every case
+  raised against the plan and the design (F1 to F8, the later reviews' cases) with its
+  severity, fix and the test or run that covers it.
 - `doc/pudrx_core.png`: the drawn core (`make layout-png`).
 - `spec/table.md`, `spec/values.csv`: written by `signoff run` (the run under Results).
 - `model/params/CORNER.txt`: the model's parameters, generated by `make model-params`.
