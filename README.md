@@ -147,7 +147,8 @@ plainly if one is missing):
 | `make model-params` | the model's parameters at the four corners from quick transistor runs of the blocks (bench modelparams on the extracted core), written to `model/params/CORNER.txt` (generated, committed) |
 | `make model-check` | the model's own runs at the four corners from `model/params/`: 1 MHz IF response, conversion gain, blocker sweep with B1dB, filtering profile, noise figure with and without a 0 dBm blocker; figures and curves in `build/model/CORNER/` |
 | `make b1db` | B1dB at the four corners, the transistors' (bench b1db, three levels a corner about the 1 dB point, outside CI) beside the model's sweep from `model/params/`, and their difference |
-| `make curves` | the transistor runs behind the datasheet's curves, outside CI (about 45 minutes on 3 cores) |
+| `make curves` | the transistor runs behind the datasheet's curves at tt, outside CI (the blocker curve comes from `make b1db`) |
+| `make test-scripts` | the measurement scripts' own tests (`tests/`, no simulation; part of `make test`) |
 | `make datasheet` | `doc/datasheet.md` and its plots `doc/datasheet/*.png` from the last runs (`spec/`, `make curves`, `make model-check`) |
 
 A bad argument (`LO=fast`, `LO=0MHz`, `CODE=16`, `BLOCK=x`) is refused with a message

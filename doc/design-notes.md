@@ -472,9 +472,9 @@ ngspice runs of decks that signoff wrote, started with signoff's own `.spiceinit
   30.505 dB at ff_hot, and the gain bench's window read 0.043 and 0.010 dB low. Fix: the
   180 deg run starts from the 0 deg run's final state with each pair of TIA inputs and
   outputs exchanged, which is what half an LO period does to the circuit (benches/preset.inc),
-  and reads 20 cycles after 0.05 us. The gain reads 0.021 dB low at tt for 58 % fewer
-  iterations. The gain's window is 20 LO cycles (the specification fixes 100 cycles for the
-  blocker only).
+  and reads 20 cycles after 0.05 us. In the CI run of 03773c9 the gain reads 0.017 dB low
+  at tt and 0.029 dB low at ff_hot, and the gain bench takes 56 % fewer iterations. The
+  gain's window is 20 LO cycles (the specification fixes 100 cycles for the blocker only).
 - **The preset run was kicked at its start.** First cut: the Q outputs jumped by -8.5 mV at
   t = 0 and recovered over 0.2 us, with the tone on or off. Two causes. The bench clocks
   started all low, so phase 3 was on in the operating point, and its first turn-off returned
@@ -495,3 +495,7 @@ ngspice runs of decks that signoff wrote, started with signoff's own `.spiceinit
   470 MHz -10.54 / -10.31 dB, against the figure's scatter of 0.6 dB between solvers. The
   tone-off check still holds: the exchanged start leaves under 1 uA of current difference,
   and S11 is defined only above 10 uA (the tone gives about 120 uA).
+- **The budget after the three attempts.** `.ci/run` on a clean clone of 03773c9 took 197
+  core-minutes of user plus system time and 10.56 million transient Newton iterations, against
+  14.75 million for the benches of f269dd7 (28 % fewer). The blocker bench, unchanged, holds
+  5.63 million of them. The row ci_budget stays pending (README: Simulation cost).
