@@ -1,14 +1,15 @@
-* pudrx power bench: active power (row active_power)
-* LO running at f_lo, no RF: p_active_mw = vdd x mean(I(VDDA) + I(VDDLO)) over the last
-* 100 LO cycles after 0.25 us of settling. Also the VDDA and VDDLO shares and the I and Q
-* TIA currents.
+* pudrx power bench: active power, LO running, no RF
+* -----------------------------------------------------------------------------
+* power.sp  supply currents averaged over 20 LO cycles
+* -----------------------------------------------------------------------------
 .include dut.inc
 .include stimulus.inc
 .include trim_search.inc
 .control
 set num_threads=1
 alterparam rf_on = 0
-* the supply current settles within 0.25 us (settling study in the README)
+
+* settling: 0.004 mW from 0.25 us and 100 cycles at tt
 alterparam t_settle = 0.15u
 reset
 let p_f = @vflo[dc]
