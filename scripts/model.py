@@ -418,15 +418,8 @@ def tia_nets(tag, netlist):
     """The nets and device probes of one TIA: the I TIA from the drawn core (its
     extraction names nets x1_n and numbers devices, so the inverter devices and the rail
     source are found by their terminals), the Q TIA from its schematic."""
-    if tag == "q":
-        base = "xdut.xtiaq"
-        dev = {"ip": f"{base}.xhp.xp.msky130_fd_pr__pfet_01v8_lvt",
-               "in": f"{base}.xhp.xn.msky130_fd_pr__nfet_01v8_lvt",
-               "irs": f"{base}.xrl.xrs.msky130_fd_pr__pfet_01v8"}
-        nets = {"vt": f"{base}.vddt", "gp": f"{base}.xhp.g", "gn": f"{base}.xhn.g",
-                "vcmt": f"{base}.vcmt"}
-    elif "xtiai_vddt" not in netlist:
-        base = "xdut.xcore.xtiai"
+    if tag == "q" or "xtiai_vddt" not in netlist:
+        base = "xdut.xtiaq" if tag == "q" else "xdut.xcore.xtiai"
         dev = {"ip": f"{base}.xhp.xp.msky130_fd_pr__pfet_01v8_lvt",
                "in": f"{base}.xhp.xn.msky130_fd_pr__nfet_01v8_lvt",
                "irs": f"{base}.xrl.xrs.msky130_fd_pr__pfet_01v8"}
