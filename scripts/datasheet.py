@@ -36,9 +36,9 @@ RECORD = "datasheet_run.txt"
 PNG_MAX = 200 * 1024
 
 # The sign-off run that spec/ holds (make spec copies it). Update with spec/.
-SPEC_RUN = ("`.ci/run` (which runs `make test`) on a clean clone of commit 5a850a3 "
-            "(every figure that the earlier runs of f49f137 and bcfa04f had came out the same)")
-SPEC_RUN_SHORT = "`.ci/run` on a clean clone of 5a850a3"
+SPEC_RUN = ("`.ci/run` (which runs `make test`) on a clean clone of commit 03773c9 "
+            "(three SIGNOFF PASS, 197 core-minutes)")
+SPEC_RUN_SHORT = "`.ci/run` on a clean clone of 03773c9"
 
 # The curve runs (the recipe of make curves) and their points.
 LO_RUN = "build/signoff/ds_lo"                 # gain and s11 benches at tt
