@@ -422,7 +422,7 @@ def curve_blocker(plt, values):
                                         ("blk_dbm", "gain_drop_db"), MODEL_WHAT))
         recs.append(run_record(mdir))
         b1db[corner] = (interp_cross(trans[corner], 1.0), interp_cross(model[corner], 1.0))
-    fig, ax = plt.subplots(figsize=(5, 3.2))
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
     for k, corner in enumerate(CORNERS):
         c = COLOURS[corner]
         ax.plot([p[0] for p in model[corner]], [p[1] for p in model[corner]], "-", lw=0.9,
@@ -433,7 +433,7 @@ def curve_blocker(plt, values):
         if bt is not None:
             ax.plot([bt], [1.0], "v", ms=8, color=c, mfc="none")
             ax.annotate(f"B1dB {bt:.1f} dBm", (bt, 1.0), textcoords="offset points",
-                        xytext=(6, 8 + 12 * k), fontsize=7, color=c)
+                        xytext=(4, -12 - 9 * k), fontsize=6, color=c)
     # the transistors' range, with room: the model's sweep may run wider
     xs = [p[0] for pts in trans.values() for p in pts]
     ys = [p[1] for pts in trans.values() for p in pts]
@@ -444,7 +444,7 @@ def curve_blocker(plt, values):
     ax.set_xlabel("blocker level at 21.65 MHz offset (dBm available)")
     ax.set_ylabel("gain drop (dB)")
     ax.set_title("Gain drop against blocker level", fontsize=8)
-    ax.legend(loc="upper left", ncol=2)
+    ax.legend(loc="upper left", ncol=2, fontsize=6, framealpha=0.9)
     return recs, trans, model, b1db, save(plt, fig, "blocker_b1db", recs)
 
 
@@ -513,7 +513,7 @@ CONDITIONS = [
 
 # What each row's bench holds, beside the corners and samples (the benches' own headers).
 ROW_CONDITIONS = {
-    "conv_gain": "-40 dBm tone at f_LO = 433 MHz; outputs averaged over 100 LO cycles after 0.5 us",
+    "conv_gain": "-40 dBm tone at f_LO = 433 MHz; outputs averaged over 20 LO cycles after 0.5 us (0 deg) and after 0.05 us from the mirrored state (180 deg)",
     "nf_dsb": ".noise at 1 MHz with R_th = 4 (R_s + R_sw) at each I input, plus 0.91 dB (estimate)",
     "blocker_gain_drop": "-6 dBm blocker at f_LO + 21.65 MHz; 100 LO cycles after 0.25 us",
     "tia_iq_trimmed": "trim at 27 C, 1.8 V; LO static; I and Q TIA, worst of the two",
@@ -523,7 +523,7 @@ ROW_CONDITIONS = {
     "tia_phase_margin": "I TIA loop opened at its feedback pins (Tian probe); R_th at each input",
     "bias_startup": "supplies ramp from 0 to VDD in 1 us, PD low",
     "model_gain": "the model's conversion gain against the gain bench's",
-    "s11": "LO at 400, 433, 470 MHz; Z_in from the 0 / 180 deg tone runs over 20 LO cycles",
+    "s11": "LO at 400, 433, 470 MHz; Z_in from the 0 / 180 deg tone runs over 20 LO cycles (0 deg after 0.4 us)",
     "nf_blocker": "0 dBm blocker at 21.65 MHz offset, from the model",
     "bias_state_startup": "as bias_startup; replica current against 180 uA",
     "bias_state_wake": "as wake_time; replica current 20 us after release against 180 uA",
@@ -536,6 +536,7 @@ ROW_CONDITIONS = {
     "blocker_gain_drop_mismatch": "as blocker_gain_drop",
     "lo_gap": "LO at 433 MHz; gap at the switches' conduction levels, at the corner's V_CM",
     "lo_gap_mismatch": "as lo_gap",
+    "model_b1db": "the model's blocker sweep at 21.65 MHz offset, its parameters from block runs at the corner",
 }
 
 

@@ -8,8 +8,8 @@ power-down pin and a 4-bit TIA current trim. Analog, transistor level.
 | | |
 |---|---|
 | Kit | SKY130 (sky130A), the `libs.tech/combined` models |
-| Commit | c73e036 (the work tree this page was generated from) |
-| Electrical characteristics | `.ci/run` (which runs `make test`) on a clean clone of commit 5a850a3 (every figure that the earlier runs of f49f137 and bcfa04f had came out the same) |
+| Commit | 97ff9ec plus uncommitted changes (the work tree this page was generated from) |
+| Electrical characteristics | `.ci/run` (which runs `make test`) on a clean clone of commit 03773c9 (three SIGNOFF PASS, 197 core-minutes) |
 | Curves | the runs named under each plot |
 
 The core (mixer, I TIA, bias) is drawn in Magic from the kit's device generators and
@@ -68,7 +68,7 @@ The levels of RF and of the outputs are the dcstack bench's over the four corner
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from the sign-off run in
-`spec/values.csv`: `.ci/run` (which runs `make test`) on a clean clone of commit 5a850a3 (every figure that the earlier runs of f49f137 and bcfa04f had came out the same). Min and max are over the corners and, where the row has
+`spec/values.csv`: `.ci/run` (which runs `make test`) on a clean clone of commit 03773c9 (three SIGNOFF PASS, 197 core-minutes). Min and max are over the corners and, where the row has
 them, the mismatch samples; typical is tt (at 433 MHz for S11). The core (mixer, I TIA,
 bias) is simulated from its extraction in every receiver bench; the Q TIA, the LO
 buffers and the trim DAC from their schematics. signoff labels a row "schematic"
@@ -79,18 +79,18 @@ extracted; those figures are not in `spec/`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, RF tone at f_LO, to differential I/Q baseband (extracted core) | -40 dBm tone at f_LO = 433 MHz; outputs averaged over 100 LO cycles after 0.5 us; tt, ss_cold, ss_hot, ff_hot | 30.49 | 31.57 | 32.11 | dB | at least 24 | core extracted, rest schematic | met; worst at ff_hot |
+| Conversion gain, RF tone at f_LO, to differential I/Q baseband (extracted core) | -40 dBm tone at f_LO = 433 MHz; outputs averaged over 20 LO cycles after 0.5 us (0 deg) and after 0.05 us from the mirrored state (180 deg); tt, ss_cold, ss_hot, ff_hot | 30.48 | 31.62 | 32.05 | dB | at least 24 | core extracted, rest schematic | met; worst at ff_hot |
 | DSB noise figure at 1 MHz baseband (TIA .noise with the mixer's baseband source, plus the ideal 4-phase folding penalty) | .noise at 1 MHz with R_th = 4 (R_s + R_sw) at each I input, plus 0.91 dB (estimate); tt, ss_cold, ss_hot, ff_hot | 4.663 | 5.259 | 6.324 | dB | at most 10 | core extracted, rest schematic | met; worst at ss_hot |
 | Gain drop with a -6 dBm blocker at 21.65 MHz offset | -6 dBm blocker at f_LO + 21.65 MHz; 100 LO cycles after 0.25 us; tt, ss_cold, ss_hot, ff_hot | 0.1941 | 0.221 | 0.5653 | dB | at most 1 | core extracted, rest schematic | met; worst at ff_hot |
 | TIA quiescent current after trim (trim chosen at 27 C and 1.8 V), distance from nominal | trim at 27 C, 1.8 V; LO static; I and Q TIA, worst of the two; tt, ss_cold, ss_hot, ff_hot; 20 fixed-seed mismatch samples at each | 0.039 | 0.8695 (median of tt's samples) | 4.303 | % | at most 10 | core extracted, rest schematic | met; worst at ss_cold sample 10 |
 | Wake-up from power-down release: bias current within 2% and TIA output CM within 10 mV of final | LO static, no RF; PD high for 20 us, then released; RF held by the keeper; tt, ss_cold, ss_hot, ff_hot | 0.5128 | 0.6105 | 0.9026 | us | at most 2 | core extracted, rest schematic | met; worst at ss_hot |
-| Active power, LO running at 433 MHz | LO running at 433 MHz, no RF; tt | 23.01 | 23.01 | 23.01 | mW | at most 30 | core extracted, rest schematic | met; worst at tt |
+| Active power, LO running at 433 MHz | LO running at 433 MHz, no RF; tt | 23.02 | 23.02 | 23.02 | mW | at most 30 | core extracted, rest schematic | met; worst at tt |
 | Supply current in power-down, LO static | PD high, LO static; mean supply current from 10 to 12 us; ff_hot | 2.182 | - | 2.182 | uA | at most 10 | core extracted, rest schematic | met; worst at ff_hot |
 | TIA loop phase margin with the mixer's baseband source impedance (extracted core) | I TIA loop opened at its feedback pins (Tian probe); R_th at each input; tt, ss_cold, ss_hot, ff_hot | 102.6 | 104.7 | 107.4 | deg | at least 45 | core extracted, rest schematic | met; worst at ss_cold |
 | Bias start-up from a supply ramp with power-down released: bias current within 2% of final (extracted core) | supplies ramp from 0 to VDD in 1 us, PD low; tt, ss_cold, ss_hot, ff_hot | 0.1898 | 0.2864 | 0.4886 | us | at most 2 | core extracted, rest schematic | met; worst at ss_cold |
-| Conversion gain of the real-number SystemVerilog model against the transistors | the model's conversion gain against the gain bench's; tt, ss_cold, ss_hot, ff_hot | 0.2268 | 0.2524 | 0.2774 | dB | at most 1 | core extracted, rest schematic | met; worst at ss_hot |
-| Input match S11 with the LO tuned to 400, 433 and 470 MHz (extracted core) | LO at 400, 433, 470 MHz; Z_in from the 0 / 180 deg tone runs over 20 LO cycles; tt, ss_cold, ss_hot, ff_hot | -15.81 | -14.33 | -10.37 | dB | at most -10 | core extracted, rest schematic | met (stretch); worst at ss_hot f_lo=470000000.0 |
-| Noise figure with a 0 dBm blocker at 21.65 MHz offset, from the model | 0 dBm blocker at 21.65 MHz offset, from the model; tt, ss_cold, ss_hot, ff_hot | 4.142 | 4.942 | 5.748 | dB | at most 15 | core extracted, rest schematic | met (stretch); worst at ss_hot |
+| Conversion gain of the real-number SystemVerilog model against the transistors | the model's conversion gain against the gain bench's; tt, ss_cold, ss_hot, ff_hot | 0.2006 | 0.2006 | 0.3029 | dB | at most 1 | core extracted, rest schematic | met; worst at ss_hot |
+| Input match S11 with the LO tuned to 400, 433 and 470 MHz (extracted core) | LO at 400, 433, 470 MHz; Z_in from the 0 / 180 deg tone runs over 20 LO cycles (0 deg after 0.4 us); tt, ss_cold, ss_hot, ff_hot | -15.97 | -14.59 | -10.54 | dB | at most -10 | core extracted, rest schematic | met (stretch); worst at ss_hot f_lo=470000000.0 |
+| Noise figure with a 0 dBm blocker at 21.65 MHz offset, from the model | 0 dBm blocker at 21.65 MHz offset, from the model; tt, ss_cold, ss_hot, ff_hot | 4.195 | 5.029 | 5.898 | dB | at most 15 | core extracted, rest schematic | met (stretch); worst at ss_hot |
 | Replica current after the supply-ramp start-up, against its nominal 180 uA at the corner's trim code | as bias_startup; replica current against 180 uA; tt, ss_cold, ss_hot, ff_hot | 0.1718 | 1.313 | 1.536 | % | at most 10 | core extracted, rest schematic | met; worst at ff_hot |
 | Replica current 20 us after power-down release, against its nominal 180 uA at the corner's trim code | as wake_time; replica current 20 us after release against 180 uA; tt, ss_cold, ss_hot, ff_hot | 0.1718 | 1.313 | 1.536 | % | at most 10 | core extracted, rest schematic | met; worst at ff_hot |
 | Bias start-up from a supply ramp, 20 fixed-seed mismatch samples at ss_cold | as bias_startup; ss_cold; 20 fixed-seed mismatch samples at ss_cold | 0.4656 | - | 0.5271 | us | at most 2 | core extracted, rest schematic | met; worst at ss_cold sample 8 |
@@ -102,6 +102,7 @@ extracted; those figures are not in `spec/`.
 | Gain drop with a -6 dBm blocker at 21.65 MHz offset, 5 fixed-seed mismatch samples at ff_hot | as blocker_gain_drop; ff_hot; 5 fixed-seed mismatch samples at ff_hot | 0.5354 | - | 0.561 | dB | at most 1 | core extracted, rest schematic | met; worst at ff_hot sample 1 |
 | Smallest gap between adjacent LO phases at the switch gates, at the switches' conduction levels | LO at 433 MHz; gap at the switches' conduction levels, at the corner's V_CM; tt, ss_cold, ss_hot, ff_hot | 41.15 | 78.82 | 139.6 | ps | at least 5 | core extracted, rest schematic | met; worst at ff_hot |
 | Smallest gap between adjacent LO phases at the switch conduction levels, 20 fixed-seed mismatch samples | as lo_gap; ff_hot; 20 fixed-seed mismatch samples at ff_hot | 40.64 | - | 41.55 | ps | at least 5 | core extracted, rest schematic | met; worst at ff_hot sample 10 |
+| Blocker 1 dB compression point of the real-number model, blocker at 21.65 MHz offset, its parameters from quick block runs at the corner | the model's blocker sweep at 21.65 MHz offset, its parameters from block runs at the corner; ff_hot | -4.611 | - | -4.611 | dBm | at least -6 | core extracted, rest schematic | met; worst at ff_hot |
 
 ## Curves
 
@@ -112,28 +113,41 @@ At tt (1.8 V, 27 C) on the extracted core, at the code the trim search chose (co
 
 ![Conversion gain against LO frequency](datasheet/gain_vs_flo.png)
 
-Gain bench, RF tone at f_LO, -40 dBm: 31.64 dB at 400 MHz, 31.64 dB at 417 MHz, 31.57 dB at 433 MHz, 31.56 dB at 450 MHz, 31.54 dB at 470 MHz. The squares at
-433 MHz are the sign-off run's corners (`.ci/run` on a clean clone of 5a850a3).
-Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo` at commit 88e149d plus uncommitted changes.
+Gain bench, RF tone at f_LO, -40 dBm: 31.61 dB at 400 MHz, 31.61 dB at 417 MHz, 31.62 dB at 433 MHz, 31.58 dB at 450 MHz, 31.54 dB at 470 MHz. The squares at
+433 MHz are the sign-off run's corners (`.ci/run` on a clean clone of 03773c9).
+Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo` at commit 8c2e7e8.
 
 ### S11 against frequency
 
 ![S11 against frequency](datasheet/s11_vs_f.png)
 
 s11 bench, the LO tuned to each frequency and S11 read at f_LO, with the RF tone at f_LO
-and the 100 pF coupling and 0.5 pF pad in place: -14.88 dB at 400 MHz, -14.79 dB at 417 MHz, -14.33 dB at 433 MHz, -13.98 dB at 450 MHz, -14.06 dB at 470 MHz (Z_in 55.9 - j18.5 ohm, 56.0 - j18.7 ohm, 55.8 - j19.8 ohm, 55.8 - j20.8 ohm, 55.5 - j20.6 ohm). The corner points at 400, 433
-and 470 MHz are the sign-off run's (`.ci/run` on a clean clone of 5a850a3). Between ngspice's solvers S11 moved up to
+and the 100 pF coupling and 0.5 pF pad in place: -15.01 dB at 400 MHz, -15.08 dB at 417 MHz, -14.59 dB at 433 MHz, -13.97 dB at 450 MHz, -14.1 dB at 470 MHz (Z_in 55.5 - j18.2 ohm, 55.4 - j18.1 ohm, 55.5 - j19.2 ohm, 55.7 - j20.8 ohm, 55.2 - j20.5 ohm). The corner points at 400, 433
+and 470 MHz are the sign-off run's (`.ci/run` on a clean clone of 03773c9). Between ngspice's solvers S11 moved up to
 0.6 dB (project overview: Simulation cost and settling), the figure's numerical scatter.
-Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo` at commit 88e149d plus uncommitted changes.
+Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo` at commit 8c2e7e8.
 
 ### Gain drop against blocker level
 
 ![Gain drop against blocker level](datasheet/blocker_b1db.png)
 
-Blocker at f_LO + 21.65 MHz, with the -40 dBm tone. Points: the blocker bench (transistors)
-at tt and ff_hot, and at -6 dBm the sign-off run's figure; lines: the real-number model's
-blocker sweep at the same corners. tt: B1dB -0.9 dBm from the transistor points (linear between the two that bracket 1 dB). tt, model: B1dB 1.4 dBm. tt transistor points: 0.221 dB at -6 dBm, 0.4944 dB at -3 dBm, 0.9474 dB at -1 dBm, 2.015 dB at 1 dBm, 5.066 dB at 3 dBm. ff_hot: B1dB -4.1 dBm from the transistor points (linear between the two that bracket 1 dB). ff_hot, model: B1dB -1.6 dBm. ff_hot transistor points: 0.5653 dB at -6 dBm, 0.744 dB at -5 dBm, 1.036 dB at -4 dBm, 1.466 dB at -3 dBm, 3.27 dB at -1 dBm.
-Runs: `signoff sim signoff/pudrx.toml blocker --corner tt --at blk_dbm=-3,-1,1,3 -j 4 --out build/signoff/b1db_tt` at commit 88e149d plus uncommitted changes; `python3 scripts/model_run.py --params model/params/tt.txt --out build/model/tt` at commit 92393c3 plus uncommitted changes; `signoff sim signoff/pudrx.toml blocker --corner ff_hot --at blk_dbm=-5,-4,-3,-1 -j 3 --out build/signoff/b1db_ff` at commit 88e149d plus uncommitted changes; `python3 scripts/model_run.py --params model/params/ff_hot.txt --out build/model/ff_hot` at commit 92393c3 plus uncommitted changes; the -6 dBm points: `.ci/run` on a clean clone of 5a850a3.
+Blocker at f_LO + 21.65 MHz, with the -40 dBm tone. Points: the b1db bench (transistors,
+three levels about each corner's 1 dB point; `make b1db`) and at -6 dBm the sign-off run's
+figure; lines: the real-number model's blocker sweep at the same corners.
+
+B1dB, the headline figure, is the blocker level that drops the gain by 1 dB, linear
+between the two levels that bracket 1 dB. The following table gives it at each corner
+from the transistors and from the model.
+
+| Corner | B1dB, transistors | B1dB, model | Model - transistors |
+|---|---|---|---|
+| tt | -0.90 dBm | -1.72 dBm | -0.82 dB |
+| ss_cold | 1.03 dBm | 1.34 dBm | +0.31 dB |
+| ss_hot | -0.44 dBm | -0.31 dBm | +0.14 dB |
+| ff_hot | -4.12 dBm | -4.61 dBm | -0.49 dB |
+
+tt: B1dB -0.9 dBm from the transistor points (linear between the two that bracket 1 dB). tt, model: B1dB -1.7 dBm. tt transistor points: 0.221 dB at -6 dBm, 0.4945 dB at -3 dBm, 0.9474 dB at -1 dBm, 2.015 dB at 1 dBm. ss_cold: B1dB 1.0 dBm from the transistor points (linear between the two that bracket 1 dB). ss_cold, model: B1dB 1.3 dBm. ss_cold transistor points: 0.1941 dB at -6 dBm, 0.4966 dB at -2 dBm, 0.7429 dB at 0 dBm, 1.24 dB at 2 dBm. ss_hot: B1dB -0.4 dBm from the transistor points (linear between the two that bracket 1 dB). ss_hot, model: B1dB -0.3 dBm. ss_hot transistor points: 0.2297 dB at -6 dBm, 0.4468 dB at -3 dBm, 0.8138 dB at -1 dBm, 1.483 dB at 1 dBm. ff_hot: B1dB -4.1 dBm from the transistor points (linear between the two that bracket 1 dB). ff_hot, model: B1dB -4.6 dBm. ff_hot transistor points: 0.5653 dB at -6 dBm, 0.744 dB at -5 dBm, 1.036 dB at -4 dBm, 1.466 dB at -3 dBm.
+Runs: `signoff sim signoff/pudrx.toml b1db --corner tt --at b1_lo=-3 --at b1_step=2 --at b1_n=3 --out build/signoff/b1dbsweep_tt` at commit f83595d; `python3 scripts/model_run.py --params model/params/tt.txt --out build/model/tt --print-curves` at commit 8c2e7e8; `signoff sim signoff/pudrx.toml b1db --corner ss_cold --at b1_lo=-2 --at b1_step=2 --at b1_n=3 --out build/signoff/b1dbsweep_ss_cold` at commit f83595d; `python3 scripts/model_run.py --params model/params/ss_cold.txt --out build/model/ss_cold --print-curves` at commit 8c2e7e8; `signoff sim signoff/pudrx.toml b1db --corner ss_hot --at b1_lo=-3 --at b1_step=2 --at b1_n=3 --out build/signoff/b1dbsweep_ss_hot` at commit f83595d; `python3 scripts/model_run.py --params model/params/ss_hot.txt --out build/model/ss_hot --print-curves` at commit 8c2e7e8; `signoff sim signoff/pudrx.toml b1db --corner ff_hot --at b1_lo=-5 --at b1_step=1 --at b1_n=3 --out build/signoff/b1dbsweep_ff_hot` at commit f83595d; `python3 scripts/model_run.py --params model/params/ff_hot.txt --out build/model/ff_hot --print-curves` at commit 8c2e7e8; the -6 dBm points: `.ci/run` on a clean clone of 03773c9.
 
 ### Filtering profile (model)
 
@@ -141,7 +155,7 @@ Runs: `signoff sim signoff/pudrx.toml blocker --corner tt --at blk_dbm=-3,-1,1,3
 
 The real-number model's conversion gain against the tone's offset from f_LO: the model,
 not the transistors.
-Runs: `python3 scripts/model_run.py --params model/params/tt.txt --out build/model/tt` at commit 92393c3 plus uncommitted changes; `python3 scripts/model_run.py --params model/params/ss_cold.txt --out build/model/ss_cold` at commit 92393c3 plus uncommitted changes; `python3 scripts/model_run.py --params model/params/ss_hot.txt --out build/model/ss_hot` at commit 92393c3 plus uncommitted changes; `python3 scripts/model_run.py --params model/params/ff_hot.txt --out build/model/ff_hot` at commit 92393c3 plus uncommitted changes.
+Runs: `python3 scripts/model_run.py --params model/params/tt.txt --out build/model/tt --print-curves` at commit 8c2e7e8; `python3 scripts/model_run.py --params model/params/ss_cold.txt --out build/model/ss_cold --print-curves` at commit 8c2e7e8; `python3 scripts/model_run.py --params model/params/ss_hot.txt --out build/model/ss_hot --print-curves` at commit 8c2e7e8; `python3 scripts/model_run.py --params model/params/ff_hot.txt --out build/model/ff_hot --print-curves` at commit 8c2e7e8.
 
 ### Noise figure estimate against IF
 
@@ -151,7 +165,7 @@ The specification's estimate (noise bench: .noise of the I TIA with R_th = 4 (R_
 at each input, plus the ideal 4-phase folding penalty, 0.91 dB) at each IF:
 14.95 dB at 10 kHz, 12.41 dB at 20 kHz, 9.52 dB at 50 kHz, 7.827 dB at 100 kHz, 6.609 dB at 200 kHz, 5.639 dB at 500 kHz, 5.259 dB at 1 MHz, 5.11 dB at 2 MHz, 5.436 dB at 5 MHz, 6.716 dB at 10 MHz, 9.74 dB at 20 MHz. The row's figure at 1 MHz, printed by the same runs:
 5.259 dB.
-Run: `signoff sim signoff/pudrx.toml noise --corner tt --at f_if=1e4,2e4,5e4,1e5,2e5,5e5,1e6,2e6,5e6,1e7,2e7 -j 2 --out build/signoff/ds_nf` at commit 88e149d plus uncommitted changes.
+Run: `signoff sim signoff/pudrx.toml noise --corner tt --at f_if=1e4,2e4,5e4,1e5,2e5,5e5,1e6,2e6,5e6,1e7,2e7 -j 3 --out build/signoff/ds_nf` at commit 8c2e7e8.
 
 ### TIA current against trim code
 
@@ -162,7 +176,7 @@ static, at 1.62, 1.8 and 1.98 V and 27 C (the I TIA from the extraction, the Q T
 its schematic: the same DC circuit; the two agree to the 0.1 uA that the bench prints). At 1.8 V the I TIA draws 2.61 mA at
 code 0, 3.795 mA at code 8 and 4.827 mA at code 15 (nominal
 3.744 mA): 3.95 % of nominal a code step on average.
-Runs: `PUDRX_TRIM_CODE=N python3 scripts/datasheet.py record -- signoff sim signoff/pudrx.toml trimcode --corner tt --out build/signoff/ds_trim_N` for N = 0 to 15, at commit 88e149d plus uncommitted changes.
+Runs: `PUDRX_TRIM_CODE=N python3 scripts/datasheet.py record -- signoff sim signoff/pudrx.toml trimcode --corner tt --out build/signoff/ds_trim_N` for N = 0 to 15, at commit 8c2e7e8.
 
 ### Wake-up after power-down
 
@@ -173,7 +187,7 @@ for 20 us and then released, RF held by the keeper in power-down. The replica cu
 settles at 182.4 uA (nominal 180 uA) and the output CMs at
 0.6216 V (I) and 0.6214 V (Q); the wake time, the
 last exit from +-2 % and +-10 mV of those, is 0.6105 us (dotted line).
-Run: `signoff sim signoff/pudrx.toml wakewave --corner tt --out build/signoff/ds_wake` at commit 88e149d plus uncommitted changes.
+Run: `signoff sim signoff/pudrx.toml wakewave --corner tt --out build/signoff/ds_wake` at commit 8c2e7e8.
 
 ## Layout
 
@@ -218,7 +232,7 @@ where something else pulls RF away.
 
 ## What was run and what was not
 
-- Electrical characteristics: the sign-off run in `spec/` (`.ci/run` (which runs `make test`) on a clean clone of commit 5a850a3 (every figure that the earlier runs of f49f137 and bcfa04f had came out the same)).
+- Electrical characteristics: the sign-off run in `spec/` (`.ci/run` (which runs `make test`) on a clean clone of commit 03773c9 (three SIGNOFF PASS, 197 core-minutes)).
 - Curves: at tt only, but for the gain drop against blocker level (tt and ff_hot). No
   curve was run at the other corners or at the crossed corners.
 - The noise figures are the specification's estimate from .noise of the TIA, not a noise
@@ -232,5 +246,4 @@ The project's pending list, as it stands:
 
 | Item | Reason |
 |---|---|
-| f3_zin | design review F3, not met: Z_in from the plan's equations (47.5 - j3.1 ohm at tt with the 0.5 pF pad; scripts/budget.py) differs from the s11 bench at tt, 433 MHz (55.8 - j19.8 ohm in the README's run) by 18.7 ohm against the review's 10 ohm; the equations leave out the RF node's own capacitance (the extraction's 365 fF of wiring and the four switches' junctions) and the interlocked LO's duty below 25 % (the model bench measures the mixer's R_th at 250.9 ohm at tt against 4 (R_s + R_sw) = 232.6 ohm, an effective duty of 0.232; the Z_in equation has not been rewritten with it); the conversion gain agrees within 1 dB (README: Equations against benches) |
-| ci_budget | not met: `.ci/run` on a clean clone of 5a850a3 used 290 core-minutes of user time (48 minutes on 8 cores) against the 200 that keep CI within 120 minutes on 2 cores (earlier runs: 258 at f49f137, 226 at bcfa04f, before the model bench); the LO-driven rows cost it (blocker_gain_drop and its 5 mismatch samples 102, the stretch row s11 at 4 corners x 3 frequencies 64, model_gain 48, of which 28 repeat the gain bench's transistor runs as the issue's text asks, conv_gain 36 core-minutes); shorter settling or looser step control moved their figures (README: Simulation cost and settling) |
+| ci_budget | not met: `.ci/run` on a clean clone of 03773c9 used 197 core-minutes of user plus system time (34 minutes on 8 cores; 10.56 million transient Newton iterations, 28 % fewer than the benches of f269dd7) against the 150 aimed at. Three attempts (design notes, simulation cost): looser step control moved the blocker's drop by more than its 0.05 dB scatter (withdrawn); the 180 deg runs of the gain, S11 and model benches start from the 0 deg run's mirrored state, with shorter windows where the specification sets none (kept: 276 to 197 core-minutes); the blocker's 180 deg runs started the same way read the drop 0.04 to 0.07 dB low (withdrawn). The blocker rows (the specification's 100-cycle window, four runs each at 4 corners and 5 mismatch samples: 77 core-minutes of simulation) cost most; blocker_gain_drop_mismatch or s11 would have to run fewer samples or points to fit (README: Simulation cost) |
