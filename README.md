@@ -162,7 +162,8 @@ at the 41 crossed corners (below).
 
 `signoff/pending` lists every figure not yet met, with its worst figure and reason, and
 every part of the specification not built yet; CI prints it. Now it holds the simulation
-budget only (ci_budget: `.ci/run` used 197 core-minutes against the 150 aimed at;
+budget only (ci_budget: `.ci/run` used 197 core-minutes against the 150 aimed at and
+the 180 that CI's two-core budget allows;
 Simulation cost, below). Every row, cell, bench and fault of the specification is built,
 and design review F3's Z_in comparison is closed (Equations against benches, below).
 
