@@ -15,7 +15,7 @@ supply currents of the I TIA and the Q TIA are read over the last microsecond. I
     iq_error_pct  worst over I and Q of |I - I_nom| / I_nom, I_nom = 3.744 mA (208 units)
 
 With --code N, or --fixed-from-env and PUDRX_TRIM_CODE=N (make trim), there is no search: the code is N, and the I and Q TIA currents
-are printed at 1.62, 1.8 and 1.98 V at the corner's temperature (review F2).
+and the whole VDDA current (i_vdda_ma_*) are printed at 1.62, 1.8 and 1.98 V at the corner's temperature (review F2).
 It exits non-zero when ngspice fails or a figure is missing.
 """
 import argparse
@@ -39,11 +39,13 @@ def deck(body):
     return spice.receiver("pudrx trim bench (scripts/trim.py)", body, "trim.py")
 
 
-QUIESCENT = """\
-alterparam lo_run = 0
+def quiescent(vdda=False):
+    """LO static, PD low, no RF: mean TIA currents (and VDDA's) over the last microsecond."""
+    extra = " i(vdda)" if vdda else ""
+    text = f"""alterparam lo_run = 0
 alterparam rf_on = 0
 reset
-save i(v.xdut.vprobe_ti) i(v.xdut.vprobe_tq)
+save i(v.xdut.vprobe_ti) i(v.xdut.vprobe_tq){extra}
 option method=gear
 tran 10n 3u 0 20n
 rusage traniter tranpoints
@@ -52,13 +54,18 @@ meas tran q_iq avg i(v.xdut.vprobe_tq) from=2u to=3u
 let q_ii_ma = q_ii * 1e3
 let q_iq_ma = q_iq * 1e3
 """
+    if vdda:
+        text += """meas tran q_ia avg i(vdda) from=2u to=3u
+let q_ia_ma = -q_ia * 1e3
+"""
+    return text
 
 
 def searched():
     return f""".include {ROOT}/benches/trim_search.inc
 .control
 set num_threads=1
-{QUIESCENT}echo "iq_i_ma = $&q_ii_ma"
+{quiescent()}echo "iq_i_ma = $&q_ii_ma"
 echo "iq_q_ma = $&q_iq_ma"
 .endc"""
 
@@ -68,8 +75,9 @@ def fixed(code):
     for v in SUPPLIES:
         tag = f"{int(round(v * 100))}"
         runs.append(f"""alterparam vdd = {v}
-{QUIESCENT}echo "iq_i_ma_{tag} = $&q_ii_ma"
+{quiescent(vdda=True)}echo "iq_i_ma_{tag} = $&q_ii_ma"
 echo "iq_q_ma_{tag} = $&q_iq_ma"
+echo "i_vdda_ma_{tag} = $&q_ia_ma"
 """)
     return f""".control
 set num_threads=1
@@ -101,8 +109,7 @@ def main():
         fig = run(deck(fixed(args.code)))
         for v in SUPPLIES:
             tag = f"{int(round(v * 100))}"
-            for side in ("i", "q"):
-                key = f"iq_{side}_ma_{tag}"
+            for key in (f"iq_i_ma_{tag}", f"iq_q_ma_{tag}", f"i_vdda_ma_{tag}"):
                 if key not in fig:
                     fail(f"{key} missing")
                 print(f"{key} = {fig[key]:.4f}")
