@@ -3,7 +3,9 @@
 * -----------------------------------------------------------------------------
 * Needs s11_cycles (the window, in LO periods) set before it. Only the differences
 * between the two runs count, so LO feedthrough and upconverted offsets, which do
-* not follow the tone, drop out (design review F4): Z_in = dV / dI at f_lo.
+* not follow the tone, drop out (design review F4): Z_in = dV / dI at f_lo, at the
+* RF pin. Where s11_lookback is set, settle_pct is the change of the I output
+* difference between a window that far back and the 0 deg window.
 .include preset.inc
 .options klu
 .control
@@ -63,10 +65,28 @@ foreach m_ph 0 180
   reset
   tran 10p $m_t2 0 $m_tm
   rusage traniter tranpoints
-  let m_vc = v(rf) * cos(2 * pi * $m_fs * time)
-  let m_vs = v(rf) * sin(2 * pi * $m_fs * time)
-  let m_ic = i(vrfi) * cos(2 * pi * $m_fs * time)
-  let m_is = i(vrfi) * sin(2 * pi * $m_fs * time)
+  if $m_ph eq 0
+    if $?s11_lookback
+      let m_di = v(bbi_p) - v(bbi_n)
+      let m_e1 = $m_t1 - $s11_lookback
+      let m_e2 = $m_t2 - $s11_lookback
+      set m_u1 = "$&m_e1"
+      set m_u2 = "$&m_e2"
+      meas tran m_dnow avg m_di from=$m_t1 to=$m_t2
+      meas tran m_dthen avg m_di from=$m_u1 to=$m_u2
+      let m_set = 100 * abs(m_dnow - m_dthen) / abs(m_dnow)
+      set m_settle = "$&m_set"
+    end
+  end
+* The window's DC comes off before the products. With the RF pin's 0.6 V left in
+* them, S11 at 470 MHz stepped by up to 0.3 dB as the window moved on by 0.1 us,
+* with the baseband already settled.
+  meas tran m_rf avg v(rf) from=$m_t1 to=$m_t2
+  meas tran m_i0 avg i(vrfi) from=$m_t1 to=$m_t2
+  let m_vc = (v(rf) - m_rf) * cos(2 * pi * $m_fs * time)
+  let m_vs = (v(rf) - m_rf) * sin(2 * pi * $m_fs * time)
+  let m_ic = (i(vrfi) - m_i0) * cos(2 * pi * $m_fs * time)
+  let m_is = (i(vrfi) - m_i0) * sin(2 * pi * $m_fs * time)
   meas tran m_vr integ m_vc from=$m_t1 to=$m_t2
   meas tran m_vi integ m_vs from=$m_t1 to=$m_t2
   meas tran m_ir integ m_ic from=$m_t1 to=$m_t2
@@ -79,7 +99,6 @@ foreach m_ph 0 180
   meas tran m_xin avg v(xdut.bi_n) from=$m_t1 to=$m_t2
   meas tran m_xqp avg v(xdut.bq_p) from=$m_t1 to=$m_t2
   meas tran m_xqn avg v(xdut.bq_n) from=$m_t1 to=$m_t2
-  meas tran m_rf avg v(rf) from=$m_t1 to=$m_t2
   meas tran m_rfc avg v(rfc) from=$m_t1 to=$m_t2
   let m_w  = 2 / ($m_t2 - $m_t1)
   let m_vr = m_vr * m_w
@@ -122,5 +141,13 @@ if s11_defined gt 0
   echo "s11_db = $&s11_db"
   echo "zin_re_ohm = $&zin_re"
   echo "zin_im_ohm = $&zin_im"
+* the same Z_in seen from the source, through the DC block
+  let m_xc   = zin_im - 1 / (2 * pi * $m_fs * @cdc[capacitance])
+  let m_gs   = sqrt(((zin_re - 50)^2 + m_xc^2) / ((zin_re + 50)^2 + m_xc^2))
+  let s11_src_db = 20 * log10(m_gs)
+  echo "s11_src_db = $&s11_src_db"
+end
+if $?s11_lookback
+  echo "settle_pct = $m_settle"
 end
 .endc
