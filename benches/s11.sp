@@ -3,7 +3,7 @@
 * s11.sp  input match, 20 LO cycles after 1.2 us
 * -----------------------------------------------------------------------------
 * The tone's baseband response settles as one pole (0.14 us at ss_hot), and S11
-* moves 0.08 dB for each percent of it still to come: 1.2 us leaves under 0.001 dB.
+* moves 0.08 dB for each percent of it still to come: 1.2 us leaves about 0.002 dB.
 .include dut.inc
 .include stimulus.inc
 .include trim_search.inc
