@@ -5,12 +5,17 @@
 * One 0 deg run from the operating point to 2 us; at each window start below, a
 * 180 deg run from that window's state exchanged, and S11 as the s11 bench
 * forms it. Prints s11_db_NS, s11_src_db_NS and di_mv_NS (I output difference)
-* for each start NS in ns.
+* for each start NS in ns. s_shift moves every window by that many LO periods;
+* s_keepdc = 1 leaves the window's DC in the phasor products, as the s11 bench had it
+* before it took the DC off.
 .include dut.inc
 .include stimulus.inc
 .include trim_search.inc
 .include preset.inc
 .options klu
+.param s_shift = 0 s_keepdc = 0
+vshift SHIFT 0 {s_shift}
+vkeepdc KEEPDC 0 {s_keepdc}
 .control
 set num_threads=1
 
@@ -20,12 +25,16 @@ let m_f  = @vflo[dc]
 let m_w  = 20 / m_f
 let m_m  = 1 / (20 * m_f)
 let m_xc = 1 / (2 * pi * m_f * @cdc[capacitance])
-let m_end = 2.0e-6 + m_w
+let m_sh = @vshift[dc] / m_f
+let m_kd = 1 - @vkeepdc[dc]
+let m_end = 2.0e-6 + m_w + m_sh
 set m_fs = "$&m_f"
 set m_tm = "$&m_m"
 set m_ws = "$&m_w"
 set m_xs = "$&m_xc"
 set m_te = "$&m_end"
+set m_shs = "$&m_sh"
+set m_kds = "$&m_kd"
 save v(rf) i(vrfi) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(xdut.bi_p) v(xdut.bi_n) v(xdut.bq_p) v(xdut.bq_n) v(rfc)
 
 * ---- tone at 0 deg from the operating point ------------------------------------
@@ -59,22 +68,22 @@ rusage traniter tranpoints
 set zplot = $curplot
 
 * ---- each window start: its phasors, then the 180 deg run from its state -------
-let m_a2 = 0.05e-6
+let m_a2 = 0.05e-6 + $m_shs
 let m_b2 = m_a2 + $m_ws
 set m_u1 = "$&m_a2"
 set m_u2 = "$&m_b2"
 foreach m_ns $s_starts
   setplot $zplot
-  let m_a = $m_ns * 1e-9
+  let m_a = $m_ns * 1e-9 + $m_shs
   let m_b = m_a + $m_ws
   set m_t1 = "$&m_a"
   set m_t2 = "$&m_b"
   meas tran a_rf avg v(rf) from=$m_t1 to=$m_t2
   meas tran a_i0 avg i(vrfi) from=$m_t1 to=$m_t2
-  let a_vc = (v(rf) - a_rf) * cos(2 * pi * $m_fs * time)
-  let a_vs = (v(rf) - a_rf) * sin(2 * pi * $m_fs * time)
-  let a_ic = (i(vrfi) - a_i0) * cos(2 * pi * $m_fs * time)
-  let a_is = (i(vrfi) - a_i0) * sin(2 * pi * $m_fs * time)
+  let a_vc = (v(rf) - $m_kds * a_rf) * cos(2 * pi * $m_fs * time)
+  let a_vs = (v(rf) - $m_kds * a_rf) * sin(2 * pi * $m_fs * time)
+  let a_ic = (i(vrfi) - $m_kds * a_i0) * cos(2 * pi * $m_fs * time)
+  let a_is = (i(vrfi) - $m_kds * a_i0) * sin(2 * pi * $m_fs * time)
   meas tran a_vr integ a_vc from=$m_t1 to=$m_t2
   meas tran a_vi integ a_vs from=$m_t1 to=$m_t2
   meas tran a_ir integ a_ic from=$m_t1 to=$m_t2
@@ -109,10 +118,10 @@ foreach m_ns $s_starts
   tran 10p $m_u2 0 $m_tm
   meas tran b_rf avg v(rf) from=$m_u1 to=$m_u2
   meas tran b_i0 avg i(vrfi) from=$m_u1 to=$m_u2
-  let b_vc = (v(rf) - b_rf) * cos(2 * pi * $m_fs * time)
-  let b_vs = (v(rf) - b_rf) * sin(2 * pi * $m_fs * time)
-  let b_ic = (i(vrfi) - b_i0) * cos(2 * pi * $m_fs * time)
-  let b_is = (i(vrfi) - b_i0) * sin(2 * pi * $m_fs * time)
+  let b_vc = (v(rf) - $m_kds * b_rf) * cos(2 * pi * $m_fs * time)
+  let b_vs = (v(rf) - $m_kds * b_rf) * sin(2 * pi * $m_fs * time)
+  let b_ic = (i(vrfi) - $m_kds * b_i0) * cos(2 * pi * $m_fs * time)
+  let b_is = (i(vrfi) - $m_kds * b_i0) * sin(2 * pi * $m_fs * time)
   meas tran b_vr integ b_vc from=$m_u1 to=$m_u2
   meas tran b_vi integ b_vs from=$m_u1 to=$m_u2
   meas tran b_ir integ b_ic from=$m_u1 to=$m_u2
