@@ -1,7 +1,7 @@
 # pudrx make targets. Every figure comes from ngspice through `signoff`, the project's
 # sign-off tool; only its last line SIGNOFF PASS means signed off.
 #   make typ LO=433MHz   conversion gain, S11 and supply current at tt (LO in MHz)
-#   make trim CODE=n     TIA quiescent current at tt for code n at 1.62, 1.8 and 1.98 V
+#   make trim CODE=n     TIA and VDDA currents at tt for code n at 1.62, 1.8 and 1.98 V
 #   make corners         every row at every corner, and the fixed-seed mismatch runs
 #   make test            the whole sign-off run, as CI runs it
 #   make spec            copy the last run's table and values (signoff's) into spec/

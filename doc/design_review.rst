@@ -6,10 +6,10 @@ pudrx design review: cases and status
 ===============
 
 The table holds every case raised against the plan and the design: the plan's design
-review (F1 to F8), the second review of the plan, the review of the first cut and the
-review of the receiver as signed off. Severity is high where a binding row could fail
+review (F1 to F8), the second review of the plan, the review of the first cut, the
+review of the receiver as signed off and later findings on its benches and datasheet. Severity is high where a binding row could fail
 or pass falsely, medium where a figure or check of the project's own was wrong, and low
-for cost and process. "CI run" is the clean-clone ``.ci/run`` of commit 03773c9, whose
+for cost and process. "CI run" is the clean-clone ``.ci/run`` of commit 4e37c34, whose
 figures are in the README's results.
 
 .. list-table::
@@ -37,7 +37,7 @@ figures are in the README's results.
      - C_BB of 10 pF makes the mixer sample; the equations do not hold
      - high
      - C_BB 51 to 58 pF; Z_in equations for a window below a quarter period with the
-       RF node's capacitance (``scripts/budget.py``, measured at tt): 4.2 ohm from the
+       RF node's capacitance (``scripts/budget.py``, measured at tt): 5.3 ohm from the
        s11 bench of the CI run against 10 ohm
      - ``make test-scripts`` (equations' tests); benches rfcap, lowindow
        (``benches/rfnode.toml``) at tt
@@ -121,3 +121,14 @@ figures are in the README's results.
      - Moved beside their benches (``benches/unit/``, ``benches/sweep.toml``,
        ``layout/blocks.toml``)
      - ``.ci/run`` runs every file in ``signoff/``
+   * - S11 reading
+     - S11 read before settling (0.4 us against a 0.14 us pole) and with the pin's DC
+       in its phasors: 0.46 dB optimistic at ss_hot, 470 MHz
+     - medium
+     - 1.2 us of settling, DC removed, row s11_settled
+     - Rows s11, s11_settled (CI run)
+   * - Datasheet
+     - S11 said to include the 100 pF; no way to choose a part's trim code from its pins
+     - medium
+     - S11 stated at the RF pin; code from the VDDA current at code 8
+     - ``make trim CODE=8``; ``s11_src_db`` (CI run)

@@ -36,9 +36,16 @@ RECORD = "datasheet_run.txt"
 PNG_MAX = 200 * 1024
 
 # The sign-off run that spec/ holds (make spec copies it). Update with spec/.
-SPEC_RUN = ("`.ci/run` (which runs `make test`) on a clean clone of commit 03773c9 "
-            "(three SIGNOFF PASS, 197 core-minutes)")
-SPEC_RUN_SHORT = "`.ci/run` on a clean clone of 03773c9"
+SPEC_RUN = ("`.ci/run` (which runs `make test`) on a clean clone of commit 4e37c34 "
+            "(three SIGNOFF PASS, 320 core-minutes on a shared machine)")
+SPEC_RUN_SHORT = "`.ci/run` on a clean clone of 4e37c34"
+
+# S11's numerical scatter at tt once settled, from the design aid's runs (not a curve run).
+S11_SCATTER = ("Once settled, S11 at tt moved by 0.02 dB at 470 MHz and by up to 0.30 dB at "
+               "433 MHz between windows started from 0.8 to 2 us, the figure's numerical "
+               "scatter (project overview: Simulation cost and settling; `signoff sim "
+               "benches/s11settle.toml s11settle --corner tt --at f_lo=433e6,470e6 -j 2 "
+               "--out build/signoff/settle_tt` at commit 2dae476).")
 
 # The curve runs (the recipe of make curves) and their points.
 LO_RUN = "build/signoff/ds_lo"                 # gain and s11 benches at tt
@@ -328,6 +335,10 @@ def curve_trim(plt):
                 fail(f"{log}: no figure {key}")
             row.append(fig_[key])
         pts.append(row)
+        if code == 8:
+            if "i_vdda_ma_180" not in fig_:
+                fail(f"{log}: no figure i_vdda_ma_180")
+            vdda_8 = fig_["i_vdda_ma_180"]
     fig, ax = plt.subplots(figsize=(5, 3))
     codes = [p[0] for p in pts]
     for i, (side, vdd) in enumerate([("I", "1.62"), ("I", "1.8"), ("I", "1.98"),
@@ -345,7 +356,7 @@ def curve_trim(plt):
     foot = {"command": "PUDRX_TRIM_CODE=N signoff sim signoff/pudrx.toml trimcode --corner tt "
                        "--out build/signoff/ds_trim_N, N = 0..15",
             "commit": " / ".join(sorted({r["commit"] for r in recs}))}
-    return recs, pts, save(plt, fig, "trim_current", [foot])
+    return recs, pts, save(plt, fig, "trim_current", [foot]), vdda_8
 
 
 def curve_wake(plt):
@@ -523,7 +534,7 @@ ROW_CONDITIONS = {
     "tia_phase_margin": "I TIA loop opened at its feedback pins (Tian probe); R_th at each input",
     "bias_startup": "supplies ramp from 0 to VDD in 1 us, PD low",
     "model_gain": "the model's conversion gain against the gain bench's",
-    "s11": "LO at 400, 433, 470 MHz; Z_in from the 0 / 180 deg tone runs over 20 LO cycles (0 deg after 0.4 us)",
+    "s11": "LO at 400, 433, 470 MHz; Z_in at the RF pin from the 0 / 180 deg tone runs over 20 LO cycles (0 deg after 1.2 us of settling, 180 deg after 0.05 us from the mirrored state)",
     "nf_blocker": "0 dBm blocker at 21.65 MHz offset, from the model",
     "bias_state_startup": "as bias_startup; replica current against 180 uA",
     "bias_state_wake": "as wake_time; replica current 20 us after release against 180 uA",
@@ -537,6 +548,7 @@ ROW_CONDITIONS = {
     "lo_gap": "LO at 433 MHz; gap at the switches' conduction levels, at the corner's V_CM",
     "lo_gap_mismatch": "as lo_gap",
     "model_b1db": "the model's blocker sweep at 21.65 MHz offset, its parameters from block runs at the corner",
+    "s11_settled": "as s11; change of the I output difference over the 0.4 us before the 0 deg window",
 }
 
 
@@ -586,7 +598,7 @@ def electrical(values, pend):
             continue
         nums = [v for _, v, _ in vals]
         tt = [v for w, v, _ in vals if w == "tt" or w.startswith("tt ")]
-        if name == "s11":
+        if name in ("s11", "s11_settled"):
             tt = [v for w, v, _ in vals if w == "tt f_lo=433000000.0"]
         typ = fmt(statistics.median(tt)) if tt else "-"
         if len(tt) > 1:
@@ -674,7 +686,7 @@ def main():
     plt = plotting()
     lo_rec, gain, s11, zin, png_g, png_s = curve_gain_s11(plt, values)
     nf_rec, nf, nf_row, png_nf = curve_nf(plt)
-    trim_recs, trim, png_trim = curve_trim(plt)
+    trim_recs, trim, png_trim, vdda_8 = curve_trim(plt)
     wake_rec, wake, png_wake = curve_wake(plt)
     blk_recs, blk_t, blk_m, b1db, png_blk = curve_blocker(plt, values)
     prof_recs, prof, png_prof = curve_profile(plt)
@@ -760,10 +772,10 @@ Run: {names_run(lo_rec)}.
 
 ![S11 against frequency]({png_s})
 
-s11 bench, the LO tuned to each frequency and S11 read at f_LO, with the RF tone at f_LO
-and the 100 pF coupling and 0.5 pF pad in place: {joined(s11, "dB", "MHz", 1e6)} (Z_in {zin_text}). The corner points at 400, 433
-and 470 MHz are the sign-off run's ({SPEC_RUN_SHORT}). Between ngspice's solvers S11 moved up to
-0.6 dB (project overview: Simulation cost and settling), the figure's numerical scatter.
+s11 bench, the LO tuned to each frequency and S11 read at f_LO at the RF pin, after 1.2 us of
+settling, with the RF tone at f_LO and the 100 pF coupling and 0.5 pF pad in place:
+{joined(s11, "dB", "MHz", 1e6)} (Z_in {zin_text}). The corner points at 400, 433
+and 470 MHz are the sign-off run's ({SPEC_RUN_SHORT}). {S11_SCATTER}
 Run: {names_run(lo_rec)}.
 
 ### Gain drop against blocker level
@@ -843,7 +855,9 @@ the row "TIA quiescent current after trim" is taken after it: worst {fmt(iq_v)} 
 {iq_w} (limit 10 %). At tt the search chose code {code_tt}. Each code step raises the TIA
 current by {trim_step:.2f} % of nominal on average at tt (curve above). The benches read
 the replica current at a 0 V probe on the replica's own supply, which the top level joins
-to VDDA: pudrx has no pin of its own that carries it.
+to VDDA: pudrx has no pin of its own that carries it. On a part, the code is chosen the same
+way from the VDDA current with PD low and the LO static, against the typical part's
+{vdda_8:.2f} mA at code 8 (the trim curve's run at code 8 and 1.8 V).
 
 **Power-down timing.** PD = 1 opens every mixer switch, turns the TIAs and the bias off
 and leaves the keeper on, which holds RF and the TIA inputs near their active common mode;
@@ -859,7 +873,9 @@ The wake benches hold the LO static: a wake-up with the LO running was not simul
 **AC coupling and pad.** RF is DC-coupled to the mixer switches and sits at the input
 common mode, which the part sets. Couple the antenna through 100 pF (C0G; 3.7 ohm at
 433 MHz). Every bench has the 100 pF in series with the 50 ohm source and 0.5 pF of pad
-and ESD from the RF pin to VSS; the S11 and gain figures include both. In power-down the
+and ESD from the RF pin to VSS. The gain figures include both. S11 is read at the RF pin,
+so the 100 pF lies outside its plane. Seen from the source through the 100 pF, S11 fails
+-10 dB at ss_hot at 433 and 470 MHz. In power-down the
 keeper holds RF near its active level (under 1 uA), so the 100 pF keeps its charge for the
 wake-up; the rows with RF precharged to 0 V and to VDD during power-down cover the case
 where something else pulls RF away.

@@ -35,16 +35,18 @@ project's own rows (`signoff/pudrx.toml`), worst over the four corners (tt 1.80 
 ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_hot 1.98 V 85 C) and, where the row says
 so, over fixed-seed mismatch samples; every receiver bench runs at the trim code chosen
 for its corner and sample. Figures from `.ci/run` (which runs `make test`) with an empty
-HOME on a clean clone of commit 03773c9, on this project's 8-core machine with nothing
-else running: 34 minutes, 197 core-minutes of user plus system time (11,696 s user,
-136 s system), verdicts SIGNOFF PASS for the drawn core, SIGNOFF PASS for the crossed
-corners and SIGNOFF PASS for the receiver; the planted faults F4, F6 and F8 of the design
-review, the C_F slip that the model's B1dB row catches and the LO lines crossed in the
-core's layout script were all caught. `spec/` holds the receiver run's table and values
-(written by signoff, copied from that run). The blocker, noise, trim, wake, start-up,
-loop and LO-gap figures are the same to the last digit as those of the earlier runs
-(5a850a3, f269dd7); the gain, S11, power and model figures moved with their benches'
-settling (Simulation cost, below).
+HOME on a clean clone of commit 4e37c34, on this project's 8-core machine: 58 minutes and
+320 core-minutes of user plus system time (19,036 s user, 165 s system), with the
+datasheet's curve runs and four design-aid runs sharing the machine for most of it (a
+quiet run would take about 240; Simulation cost, below). Verdicts: SIGNOFF PASS for the
+drawn core, SIGNOFF PASS for the crossed corners and SIGNOFF PASS for the receiver; the
+planted faults F4, F6 and F8 of the design review, the C_F slip that the model's B1dB row
+catches and the LO lines crossed in the core's layout script were all caught. The clone
+had no `../shared` beside it, so signoff compared no lock there; `signoff lock` in the
+checkout passed. `spec/` holds the receiver run's table and values (written by signoff,
+copied from that run). Every figure of the rows that the run of 03773c9 had is the same to
+the last digit but S11's, which is now read at the RF pin after 1.2 us of settling
+(Simulation cost and settling, below).
 
 The core (mixer, I TIA, bias) simulates from its extraction in every receiver bench; the
 Q TIA, the LO buffers and the trim DAC, which are not drawn, from their schematics.
@@ -63,7 +65,7 @@ so every receiver row below reads so.
 | tia_phase_margin | at least 45 deg | 102.6 deg | ss_cold | met on the schematic |
 | bias_startup | at most 2 us | 0.48859 us | ss_cold | met on the schematic |
 | model_gain | at most 1 dB | 0.3029 dB | ss_hot | met on the schematic |
-| s11 | at most -10 dB | -10.541 dB | ss_hot f_lo=470000000.0 | met on the schematic (stretch) |
+| s11 (at the RF pin, after 1.2 us) | at most -10 dB | -10.081 dB | ss_hot f_lo=470000000.0 | met on the schematic (stretch) |
 | nf_blocker | at most 15 dB | 5.898 dB | ss_hot | met on the schematic (stretch) |
 | bias_state_startup | at most 10 % | 1.536 % | ff_hot | met on the schematic |
 | bias_state_wake | at most 10 % | 1.536 % | ff_hot | met on the schematic |
@@ -77,12 +79,16 @@ so every receiver row below reads so.
 | lo_gap | at least 5 ps | 41.148 ps | ff_hot | met on the schematic |
 | lo_gap_mismatch | at least 5 ps | 40.639 ps | ff_hot sample 10 | met on the schematic |
 | model_b1db | at least -6 dBm | -4.611 dBm | ff_hot | met on the schematic |
+| s11_settled | at most 2 % | 0.6621 % | ss_cold f_lo=433000000.0 | met on the schematic |
 
 Further figures of that run, at tt / ss_cold / ss_hot / ff_hot: conversion gain 31.62 / 32.05 / 31.60 / 30.48 dB;
 trim code 8 / 11 / 11 / 4; NF 5.26 / 4.66 / 6.32 / 5.91 dB; blocker gain drop 0.22 / 0.19 / 0.23 / 0.57 dB (ff_hot's five
 mismatch samples 0.54 to 0.56 dB); TIA loop margin 105 / 103 / 105 / 107 deg; wake 0.61 / 0.80 / 0.90 / 0.51 us, with RF
 precharged to 0 V 0.74 / 0.89 / 1.01 / 0.59 us and to VDD 0.58 / 0.79 / 0.88 / 0.52 us; start-up 0.29 / 0.49 / 0.47 / 0.19 us; LO gap where the
-switches conduct 79 / 140 / 113 / 41 ps; S11 at 400 / 433 / 470 MHz: tt -15.0 / -14.6 / -14.1 dB; ss_cold -13.2 / -12.8 / -12.5 dB; ss_hot -11.3 / -10.9 / -10.5 dB; ff_hot -16.0 / -15.6 / -15.2 dB. At tt the supplies draw
+switches conduct 79 / 140 / 113 / 41 ps; S11 at the RF pin after 1.2 us of settling, at 400 / 433 / 470 MHz: tt -14.8 / -14.2 / -13.9 dB;
+ss_cold -12.4 / -12.5 / -11.8 dB; ss_hot -10.8 / -10.5 / -10.1 dB; ff_hot -15.9 / -15.4 / -14.9 dB, and seen from the source through the
+100 pF (s11_src_db) tt -13.3 / -13.0 / -12.7 dB; ss_cold -11.4 / -11.6 / -11.0 dB; ss_hot -10.2 / -9.8 / -9.5 dB; ff_hot -14.1 / -13.8 / -13.5 dB,
+which fails -10 dB at ss_hot at 433 and 470 MHz. At tt the supplies draw
 8.01 mA (VDDA, of which 3.79 mA in each TIA) and 4.77 mA (VDDLO): 23.0 mW; power-down current at ff_hot 2.18 uA.
 The model's conversion gain 31.82 / 32.34 / 31.90 / 30.71 dB, 0.20 / 0.29 / 0.30 / 0.24 dB above the transistors'
 (row model_gain); its noise figure with a 0 dBm blocker 5.03 / 4.20 / 5.90 / 5.89 dB (stretch row nf_blocker); its
@@ -100,16 +106,18 @@ Two commands, from a clone, on a machine with the tools below:
     make typ LO=433MHz     # the main job: conversion gain, S11 and supply current at tt
     make test              # the tests: the whole sign-off run, as CI runs it
 
-`make typ LO=433MHz` takes about 5 minutes on 3 cores: 313 s of wall time (595 s of
-user time) at commit 3dc852b on this machine with two other simulations running, of
-which about 80 s are the layout, its extraction and signoff's own LVS, and the rest the
-gain, s11 and power benches side by side. `make test` draws the core (`make layout`),
-extracts it (`make pex-netlist`), runs the measurement scripts' own tests (`make
-test-scripts`), then `signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and
-`signoff/pudrx.toml`; each run's last line is its verdict. On 8 cores it takes about 34
-minutes and 197 core-minutes (Results); on 2 cores of this speed, about 100 minutes.
-`.ci/run` installs make and Python from Debian, checks that every tool below is on the
-machine, prints `signoff/pending` and runs `make test`.
+`make typ LO=433MHz` takes about 8 minutes on 3 cores: 498 s of wall time (782 s of user
+time) at commit 326216c on this machine with two other simulations running for part of
+it, of which about 80 s are the layout, its extraction and signoff's own LVS, and the
+rest the gain, s11 and power benches side by side (the s11 bench, with its 1.2 us of
+settling, the longest). `make test` draws the core (`make layout`), extracts it (`make
+pex-netlist`), runs the measurement scripts' own tests (`make test-scripts`), then
+`signoff run` on `signoff/core.toml`, `signoff/crossings.toml` and `signoff/pudrx.toml`;
+each run's last line is its verdict. On 8 cores it took 58 minutes and 320 core-minutes
+with other runs sharing the machine (Results), and about 240 core-minutes would be
+expected quiet; on 2 cores of this speed that is about 120 minutes, the whole of CI's
+time. `.ci/run` installs make and Python from Debian, checks that every tool below is on
+the machine, prints `signoff/pending` and runs `make test`.
 
 Tools the project needs (all but make and Python are the machine's own; `.ci/run` fails
 plainly if one is missing):
@@ -133,7 +141,7 @@ plainly if one is missing):
 | Target | What it does |
 |---|---|
 | `make typ LO=433MHz` | gain, s11 and power benches at tt on the extracted core with the LO at the given frequency (in MHz, 100 to 1000): conversion gain, S11 and supply currents |
-| `make trim CODE=n` | I and Q TIA quiescent current at tt for trim code n (0 to 15) at 1.62, 1.8 and 1.98 V (design review F2) |
+| `make trim CODE=n` | I and Q TIA quiescent current and the whole VDDA current (PD low, LO static) at tt for trim code n (0 to 15) at 1.62, 1.8 and 1.98 V (design review F2) |
 | `make corners` | every row at every corner and the fixed-seed mismatch runs (`signoff run ... --only spec`) |
 | `make test` | the whole sign-off run, as CI runs it |
 | `make spec` | copies the last run's table and values (written by signoff) into `spec/` |
@@ -162,10 +170,10 @@ at the 41 crossed corners (below).
 
 `signoff/pending` lists every figure not yet met, with its worst figure and reason, and
 every part of the specification not built yet; CI prints it. Now it holds the simulation
-budget only (ci_budget: `.ci/run` used 197 core-minutes against the 150 aimed at and
-the 180 that CI's two-core budget allows;
-Simulation cost, below). Every row, cell, bench and fault of the specification is built,
-and design review F3's Z_in comparison is closed (Equations against benches, below).
+budget only (ci_budget: `.ci/run` used 320 core-minutes in a shared run, about 240
+quiet, against the 150 aimed at and the 180 that CI's two-core budget allows; Simulation
+cost, below). Every row, cell, bench and fault of the specification is built, and design
+review F3's Z_in comparison is closed (Equations against benches, below).
 
 ## Design
 
@@ -346,26 +354,25 @@ benches/rfnode.toml rfcap --corner tt`), and each switch conducts for 0.2105 of 
 period (`signoff sim benches/rfnode.toml lowindow --corner tt`). The script solves the four
 paths with a window below a quarter period and a capacitance at the RF node. The table
 gives Z_in at the pin with neither term, with each alone and with both, against the s11
-bench at tt, 433 MHz (55.47 - j19.23 ohm in the run under Results; `python3
+bench at tt, 433 MHz (56.36 - j20.01 ohm in the run under Results; `python3
 scripts/budget.py --a 22.01 --rf 5764 --rsw 8.158 --duty 0.2105 --cnode 843e-15 --bench
-55.467-19.231j`).
+56.357-20.015j`).
 
 | Equations | Window | C_node | Z_in | Apart from the bench |
 |---|---|---|---|---|
-| the plan's | 0.25 | - | 47.5 - j3.1 ohm | 18.0 ohm |
-| four paths, pad only | 0.25 | 0 | 48.8 - j2.9 ohm | 17.6 ohm |
-| window alone | 0.2105 | 0 | 61.9 - j8.0 ohm | 12.9 ohm |
-| capacitance alone | 0.25 | 843 fF | 45.9 - j7.0 ohm | 15.5 ohm |
-| both | 0.2105 | 843 fF | 53.6 - j15.5 ohm | 4.2 ohm |
+| the plan's | 0.25 | - | 47.5 - j3.1 ohm | 19.1 ohm |
+| four paths, pad only | 0.25 | 0 | 48.8 - j2.9 ohm | 18.7 ohm |
+| window alone | 0.2105 | 0 | 61.9 - j8.0 ohm | 13.2 ohm |
+| capacitance alone | 0.25 | 843 fF | 45.9 - j7.0 ohm | 16.7 ohm |
+| both | 0.2105 | 843 fF | 53.6 - j15.5 ohm | 5.3 ohm |
 
-Neither term alone comes within the review's 10 ohm; together they come within 4.2 ohm
-(2.3 to 4.8 ohm over the lowindow bench's three measures of the window and the s11
-bench's figures before and after its settling changed). With the same inputs the
-equations give the model bench's R_th and K_V (247.0 ohm and 0.889 against 250.9 ohm and
-0.886). The plan's Z_in also places R_sw beside R_sh, where the four-path solution has it
-in series, 2.6 ohm higher (design notes). The conversion gain from the plan's equations
-is 32.27 dB against the gain bench's 31.62 dB at tt (0.65 dB apart). `make test-scripts`
-(part of `make test`) checks the equations against known answers.
+Neither term alone comes within the review's 10 ohm; together they come within 5.3 ohm
+(2.2 to 5.4 ohm over the lowindow bench's three measures of the window). With the same
+inputs the equations give the model bench's R_th and K_V (247.0 ohm and 0.889 against
+250.9 ohm and 0.886). The plan's Z_in also places R_sw beside R_sh, where the four-path
+solution has it in series, 2.6 ohm higher (design notes). The conversion gain from the
+plan's equations is 32.27 dB against the gain bench's 31.62 dB at tt (0.65 dB apart).
+`make test-scripts` (part of `make test`) checks the equations against known answers.
 
 ### The real-number model (model/pudrx.sv)
 
@@ -548,47 +555,49 @@ or power):
 | conv_gain | 4 | 2 x 0.731 us | 0.546 + 0.096 us | 5.85 / 2.57 us |
 | blocker_gain_drop | 4 | 4 x 0.481 us | 4 x 0.481 us | 7.70 / 7.70 us |
 | blocker_gain_drop_mismatch | 5 | 4 x 0.481 us | 4 x 0.481 us | 9.62 / 9.62 us |
-| s11 (stretch) | 12 | 2 x 0.546 us | 0.446 + 0.096 us | 13.10 / 6.50 us |
+| s11 (stretch), s11_settled | 12 | 2 x 0.546 us | 1.246 + 0.096 us | 13.10 / 16.10 us |
 | model_gain | 4 | 2 x 0.731 + 3 x 0.069 us | 0.546 + 0.096 + 3 x 0.069 us | 6.68 / 3.40 us |
 | model_b1db | 1 | - | 3 x 0.069 us | - / 0.21 us |
 | active_power | 1 | 0.481 us | 0.196 us | 0.48 / 0.20 us |
-| Total | | | | 43.4 / 30.0 us |
+| Total | | | | 43.4 / 39.6 us |
 
 At 5.5 core-minutes a microsecond the locked rows alone (conv_gain, blocker_gain_drop,
-s11, model_gain) now cost about 110 core-minutes and the blocker rows with their mismatch
+s11, model_gain) now cost about 165 core-minutes and the blocker rows with their mismatch
 samples about 95: the blocker's four runs from the operating point (0 and 180 deg, with
 and without the blocker) and its window stay as they were, so 150 core-minutes cannot be
 reached with every row and sample in place.
 
 **What each bench costs.** `python3 scripts/run_times.py build/signoff/pudrx
-build/signoff/crossings build/signoff/core` on the CI run's clone (after) and on a run of
-the benches of f269dd7 with only the `rusage` lines added (before; that run shared the
-machine with other simulations, so its minutes are loaded minutes). Time points and
-Newton iterations are ngspice's own counts of every transient and do not depend on the
-machine:
+build/signoff/crossings build/signoff/core` on three runs: the benches of f269dd7 with only
+the `rusage` lines added (before; other simulations shared the machine), the quiet CI run
+of 03773c9 (after the cuts) and the CI run of 4e37c34 under Results (now, with S11's
+1.2 us of settling; the datasheet's curve runs and design aids shared the machine). Core-
+minutes of a shared run are loaded minutes. Time points and Newton iterations are
+ngspice's own counts of every transient and do not depend on the machine:
 
-| Configuration | Bench | Runs | Before: core-min / time points (k) / iterations (k) | After: core-min / time points (k) / iterations (k) |
-|---|---|---|---|---|
-| pudrx | blocker | 9 | 85.3 / 1,422 / 5,631 | 76.6 / 1,422 / 5,631 |
-| pudrx | s11 | 12 | 61.4 / 1,041 / 4,185 | 28.7 / 517 / 2,079 |
-| pudrx | model | 4 | 53.3 / 549 / 2,181 | 31.7 / 284 / 1,120 |
-| pudrx | gain | 4 | 44.1 / 473 / 1,893 | 11.3 / 208 / 832 |
-| pudrx | logap | 24 | 7.2 / 141 / 397 | 7.7 / 141 / 397 |
-| pudrx | trim | 80 | 7.7 / 17 / 34 | 6.3 / 17 / 34 |
-| pudrx | wake | 24 | 4.4 / 53 / 117 | 3.7 / 53 / 117 |
-| pudrx | modelb1db | 1 | - | 3.4 / 17 / 69 |
-| pudrx | power | 1 | 3.0 / 42 / 165 | 1.0 / 17 / 67 |
-| pudrx | startup | 24 | 2.6 / 20 / 62 | 2.6 / 20 / 62 |
-| pudrx | noise, loop, pdcurrent, wake_rf0, wake_rfvdd | 17 | 3.0 / 18 / 39 | 2.2 / 18 / 39 |
-| pudrx | faults | 4 / 3 | - / 3 / 11 | - / 21 / 79 |
-| crossings | dcstack, logap, wake, wake_rfvdd | 7 | 1.2 / 15 / 37 | 1.3 / 15 / 37 |
-| core | loop | 4 | 4.3 / 0 / 0 | 3.0 / 0 / 0 |
-| Total | | | 278 / 3,790 / 14,750 | 180 / 2,750 / 10,560 |
+| Configuration | Bench | Runs | Before: core-min / time points (k) / iterations (k) | After the cuts | Now |
+|---|---|---|---|---|---|
+| pudrx | blocker | 9 | 85.3 / 1,422 / 5,631 | 76.6 / 1,422 / 5,631 | 132.9 / 1,422 / 5,631 |
+| pudrx | s11 | 12 | 61.4 / 1,041 / 4,185 | 28.7 / 517 / 2,079 | 101.7 / 1,280 / 5,147 |
+| pudrx | model | 4 | 53.3 / 549 / 2,181 | 31.7 / 284 / 1,120 | 57.0 / 284 / 1,120 |
+| pudrx | gain | 4 | 44.1 / 473 / 1,893 | 11.3 / 208 / 832 | 21.2 / 208 / 832 |
+| pudrx | logap | 24 | 7.2 / 141 / 397 | 7.7 / 141 / 397 | 12.8 / 141 / 397 |
+| pudrx | trim | 80 | 7.7 / 17 / 34 | 6.3 / 17 / 34 | 12.5 / 17 / 34 |
+| pudrx | wake | 24 | 4.4 / 53 / 117 | 3.7 / 53 / 117 | 7.1 / 53 / 117 |
+| pudrx | modelb1db | 1 | - | 3.4 / 17 / 69 | 3.7 / 17 / 69 |
+| pudrx | power | 1 | 3.0 / 42 / 165 | 1.0 / 17 / 67 | 2.2 / 17 / 67 |
+| pudrx | startup | 24 | 2.6 / 20 / 62 | 2.6 / 20 / 62 | 4.1 / 20 / 62 |
+| pudrx | noise, loop, pdcurrent, wake_rf0, wake_rfvdd | 17 | 3.0 / 18 / 39 | 2.2 / 18 / 39 | 3.7 / 18 / 39 |
+| pudrx | faults | 4 / 3 | - / 3 / 11 | - / 21 / 79 | - / 21 / 79 |
+| crossings | dcstack, logap, wake, wake_rfvdd | 7 | 1.2 / 15 / 37 | 1.3 / 15 / 37 | 1.9 / 15 / 37 |
+| core | loop | 4 | 4.3 / 0 / 0 | 3.0 / 0 / 0 | 3.7 / 0 / 0 |
+| Total | | | 278 / 3,790 / 14,750 | 180 / 2,750 / 10,560 | 364 / 3,510 / 13,630 |
 
-The whole `.ci/run` took 197 core-minutes of user plus system time after (Results), and
-276 core-minutes in the loaded run before (290 of user time in the quiet CI run of
-5a850a3). Newton iterations fell by 28 %, not by half: the blocker rows hold 5.6 of the
-10.6 million.
+The whole `.ci/run` took 276 core-minutes of user plus system time in the loaded run
+before, 197 after the cuts (quiet) and 320 now (shared). The cuts took 28 % of the Newton
+iterations, not half: the blocker rows hold 5.6 million. S11's longer settling (below)
+added 3.07 million iterations, all in the s11 bench; at the quiet run's cost per
+iteration that is about 42 core-minutes, so a quiet `.ci/run` would now take about 240.
 
 **What each attempt gave** (design notes, simulation cost):
 
@@ -601,21 +610,21 @@ The whole `.ci/run` took 197 core-minutes of user plus system time after (Result
    the gain, s11 and model benches starts from the 0 deg run's window averages with each
    pair of TIA inputs and outputs exchanged and the DC block's charge in place
    (`benches/preset.inc`), and reads 20 cycles after 0.05 us. The clocks start with every
-   switch off in the operating point (`lo_ss`). The gain's window is 20 LO cycles, S11's
-   settling 0.4 us, the power bench's 0.15 us and 20 cycles.
+   switch off in the operating point (`lo_ss`). The gain's window is 20 LO cycles and the
+   power bench's 0.15 us and 20 cycles. S11's settling was cut to 0.4 us too, which left
+   the input unsettled; it is now 1.2 us (S11's settling, below).
 3. The same start for the blocker's 180 deg runs, withdrawn: continued from the 0 deg
    runs' instantaneous state with the blocker advanced by 189 deg, they saved 23 % but read
    the drop 0.04 to 0.07 dB low, because the blocker moves the rail VDDT on a slow time
    constant and VDDT is not preset.
 
 **What the cuts moved.** Each figure against the run of f269dd7, at tt and at the corner
-nearest its limit, beside its numerical scatter (Sparse against KLU at the corners: the
-gains 0.06 dB, S11 0.6 dB):
+nearest its limit, beside its numerical scatter (Sparse against KLU at the corners, the
+gains 0.06 dB):
 
 | Figure | tt | Corner nearest the limit | Elsewhere | Scatter |
 |---|---|---|---|---|
 | conversion gain | +0.045 dB (31.575 to 31.620) | ff_hot -0.018 dB | ss_cold -0.064, ss_hot -0.033 dB | 0.06 dB |
-| S11 at 400 / 433 / 470 MHz | -0.14 / -0.25 / -0.04 dB | ss_hot, 470 MHz: -0.17 dB | ss_cold up to -0.63 dB (470 MHz), ff_hot up to -0.16 dB | 0.6 dB |
 | active power | +0.004 mW | (tt only) | | 0.004 mW |
 | model_gain | -0.05 dB | ss_hot +0.03 dB | ss_cold +0.06 dB | |
 | blocker drop, every other row | unchanged to the last digit | | | |
@@ -623,13 +632,37 @@ gains 0.06 dB, S11 0.6 dB):
 The 1.5 us runs at tt and ff_hot put the settled conversion gain at 31.637 and 30.505 dB:
 the gain bench now reads 0.017 and 0.029 dB low there, where it read 0.062 and 0.011 dB
 low. At ss_cold, whose closed-loop pole is slowest, the 0 deg run's 20-cycle window reads
-lower than the old 100-cycle window, and S11 there moved by its own scatter. Every S11
-moved towards a better match.
+lower than the old 100-cycle window.
 
-**Which rows would have to change to fit 150 core-minutes.** 47 core-minutes must go.
-The costs per run in the CI run: a blocker run 8.5 core-minutes (blocker_gain_drop and each
-of blocker_gain_drop_mismatch's five samples), an s11 run 2.4, a model bench run 7.9 (2.8
-of it the transistors' conversion gain, which repeats the gain bench's), a gain run 2.8.
+**S11's settling.** The s11 bench reads its 0 deg window after 1.2 us, and takes each
+window's DC off v(rf) and i(vrfi) before forming the phasors. The tone's baseband response
+settles as one pole (0.14 us at ss_hot), and S11 moves about 0.08 dB for each percent of it
+still to come. The row s11_settled holds the I output difference to within 2 % over the
+0.4 us before the window, under 0.01 dB of S11 still to come. The following table gives S11
+at the RF pin against the settling before the window, from the design aid `signoff sim
+benches/s11settle.toml s11settle --corner C --at f_lo=F` at commit 2dae476, which forms S11
+as the s11 bench does:
+
+| Settling | ss_hot 470 MHz | ss_hot 433 MHz | tt 470 MHz | tt 433 MHz | ss_cold 470 MHz | ss_cold 433 MHz | ff_hot 470 MHz |
+|---|---|---|---|---|---|---|---|
+| 0.4 us | -10.55 dB | -10.92 dB | -14.12 dB | -14.43 dB | -12.29 dB | -12.70 dB | -15.10 dB |
+| 0.8 us | -10.13 dB | -10.47 dB | -13.89 dB | -14.28 dB | -11.65 dB | -12.21 dB | -14.91 dB |
+| 1.2 us | -10.08 dB | -10.45 dB | -13.87 dB | -14.24 dB | -11.79 dB | -12.52 dB | -14.98 dB |
+| 1.6 us | -10.08 dB | -10.45 dB | -13.87 dB | -14.21 dB | -11.70 dB | -12.36 dB | -15.01 dB |
+| 2.0 us | -10.08 dB | -10.46 dB | -13.87 dB | -14.41 dB | -11.58 dB | -12.43 dB | -14.88 dB |
+
+From 1.2 to 2 us S11 at ss_hot, 470 MHz moves by 0.002 dB, against 0.047 dB between
+windows started 0.37 LO periods apart there (`--at s_shift=0.37`, at commit 326216c). At
+433 MHz at tt, at ss_cold and at ff_hot the settled figure still scatters by 0.2 to 0.6 dB
+between windows, while the outputs wander by up to 0.8 %: that is the figure's numerical
+scatter, not settling. The 1.2 us cost the s11 bench 3.07 million more Newton iterations
+than 0.4 us, about 42 core-minutes of a quiet `.ci/run` (What each bench costs, above).
+
+**Which rows would have to change to fit 150 core-minutes.** About 90 core-minutes of a
+quiet run must go. The costs per run in the quiet CI run of 03773c9: a blocker run 8.5
+core-minutes (blocker_gain_drop and each of blocker_gain_drop_mismatch's five samples), a
+model bench run 7.9 (2.8 of it the transistors' conversion gain, which repeats the gain
+bench's), a gain run 2.8; an s11 run now about 5.9 (8.5 in the shared run of 4e37c34).
 For example, blocker_gain_drop_mismatch at fewer samples, or s11 at fewer frequencies or
 corners, would make it fit; every such choice changes a gate and is the specification's
 owner's, so ci_budget stands in `signoff/pending`.

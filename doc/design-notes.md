@@ -327,6 +327,14 @@ benches live in `benches/unit/` with their configurations `benches/unit/*.toml` 
   rail 0.9% low). Fix: standard-threshold pair: 38 to 46 dB, rail within 0.2%.
 - **Keeper off-centre after the follower moved to l=0.65** (-61 mV at ff_hot). Fix: six
   devices in its stack and a narrower native (w=1.2).
+- **The datasheet gave no way to trim a part.** Its trim note chose the code from the
+  replica current, which no pin carries. A part left at code 8 misses the trimmed-current
+  row: at 27 C and 1.8 V its TIA current lay -8 to -14 % off nominal at ss and +11 to
+  +18 % at ff over eight fixed-seed samples each, and choosing the code nearest to the
+  typical part's VDDA current at code 8 (PD low, LO static) kept it within 3.2 % over tt,
+  ss, ff and 20 samples. Those runs were made outside the project's benches and were not
+  repeated here. Fix: the note gives that procedure, against the typical part's 8.01 mA
+  (`make trim CODE=8` at c8e977d, which now prints the VDDA current).
 
 ## Model (model/pudrx.sv, scripts/model.py, the model bench)
 
@@ -490,7 +498,7 @@ ngspice runs of decks that signoff wrote, started with signoff's own `.spiceinit
   even-order current moves the rail VDDT on a slow time constant, VDDT is not among the
   preset nodes, and the preset run compresses less. The blocker bench keeps its four runs
   from the operating point.
-- **S11 after 0.4 us (kept).** With the 180 deg run preset, S11 after 0.4 / 0.5 us of
+- **S11 after 0.4 us (since replaced by 1.2 us; Input match, below).** With the 180 deg run preset, S11 after 0.4 / 0.5 us of
   settling at tt, 433 MHz -14.59 / -14.51 dB, 470 MHz -14.10 / -13.96 dB; at ss_hot,
   470 MHz -10.54 / -10.31 dB, against the figure's scatter of 0.6 dB between solvers. The
   tone-off check still holds: the exchanged start leaves under 1 uA of current difference,
@@ -499,3 +507,42 @@ ngspice runs of decks that signoff wrote, started with signoff's own `.spiceinit
   core-minutes of user plus system time and 10.56 million transient Newton iterations, against
   14.75 million for the benches of f269dd7 (28 % fewer). The blocker bench, unchanged, holds
   5.63 million of them. The row ci_budget stays pending (README: Simulation cost).
+
+## Input match (s11 bench)
+
+The runs behind these notes are the design aid `signoff sim benches/s11settle.toml
+s11settle --corner C --at f_lo=F` (one 0 deg run from the operating point to 2 us, and a
+180 deg run from each window's state exchanged, S11 formed as the s11 bench forms it), at
+commit 2dae476, and with `--at s_keepdc=1` (the DC left in the phasor products, as the
+bench had it) or `--at s_shift=0.37` (every window 0.37 LO periods later) at 326216c.
+
+- **S11 was read before the input had settled.** The s11 bench read its 0 deg window after
+  0.4 us. The tone's baseband response settles as one pole, 0.14 us at ss_hot (the I output
+  difference -112.0, -117.2, -118.5, -118.8 and -118.9 mV after 0.4, 0.6, 0.8, 1.2 and 2 us
+  at 470 MHz), so 5.8 % of it was still to come there, and S11 moves about 0.08 dB for each
+  percent. The settling had been cut from 0.5 to 0.4 us to save CI time, with a check
+  against 0.5 us only. Fix: 1.2 us of settling, and the project row s11_settled, which
+  holds the I output difference to within 2 % over the 0.4 us before the window. The s11
+  bench now costs 5.15 million Newton iterations in CI against 2.08 million, about 42
+  core-minutes more in a quiet run.
+- **S11 stepped as its window moved.** With the DC in the phasor products, S11 at 470 MHz
+  stepped between window starts of 0.9 and 1.0 us and then stayed put to 2 us: -10.11 to
+  -9.92 dB at ss_hot and -13.86 to -13.55 dB at tt, while the I output difference moved by
+  0.1 %. Windows 0.37 periods later stepped the other way (-10.15 to -10.30 dB at ss_hot).
+  Uncommitted variants of the deck showed the same step with the stimulus' breakpoints at
+  1 us moved beyond the run and at reltol 1e-4, and the same 180 deg phasors with its preset
+  moved by up to 10 uV. The likely cause: v(rf) cos and v(rf) sin carried the RF pin's
+  0.67 V of DC, whose integral over whole periods cancels only as far as the window's edges
+  are exact. Fix: the window's average comes off v(rf) and i(vrfi) before the products.
+  The step then fell to 0.03 dB at ss_hot (-10.11 to -10.08 dB) and 0.02 dB at tt, and the
+  shifted windows read within 0.05 dB of the others (-10.13 dB at ss_hot). A variant that
+  took the current from the DC block's voltage (C dV/dt) fared worse: its phasor
+  differences were dominated by the LO's charge steps on the 100 pF.
+- **Settled, with the DC off.** In the CI run of 4e37c34 S11 at the RF pin is worst at
+  ss_hot, 470 MHz: -10.08 dB, 0.08 dB inside the stretch limit, where the old bench read
+  -10.54 dB and the bench with only its settling lengthened -9.92 dB. Seen from the source
+  through the 100 pF it is -9.53 dB there and -9.84 dB at 433 MHz, outside -10 dB. Once
+  settled, the figure at ss_hot and at tt, 470 MHz moves by under 0.02 dB from window to
+  window, but at 433 MHz at tt, at ss_cold and at ff_hot it scatters by 0.2 to 0.6 dB while
+  the outputs wander by up to 0.8 %; s11_settled reads 0.66 % at ss_cold, 433 MHz and
+  0.56 % at tt, 433 MHz for that reason, where the pole alone would leave under 0.1 %.
