@@ -8,8 +8,8 @@ power-down pin and a 4-bit TIA current trim. Analog, transistor level.
 | | |
 |---|---|
 | Kit | SKY130 (sky130A), the `libs.tech/combined` models |
-| Commit | 97ff9ec plus uncommitted changes (the work tree this page was generated from) |
-| Electrical characteristics | `.ci/run` (which runs `make test`) on a clean clone of commit 03773c9 (three SIGNOFF PASS, 197 core-minutes) |
+| Commit | b0269cc (the work tree this page was generated from) |
+| Electrical characteristics | `.ci/run` (which runs `make test`) on a clean clone of commit 4e37c34 (three SIGNOFF PASS, 320 core-minutes on a shared machine) |
 | Curves | the runs named under each plot |
 
 The core (mixer, I TIA, bias) is drawn in Magic from the kit's device generators and
@@ -68,7 +68,7 @@ The levels of RF and of the outputs are the dcstack bench's over the four corner
 ## Electrical characteristics
 
 Every row of the specification and the project's own rows, from the sign-off run in
-`spec/values.csv`: `.ci/run` (which runs `make test`) on a clean clone of commit 03773c9 (three SIGNOFF PASS, 197 core-minutes). Min and max are over the corners and, where the row has
+`spec/values.csv`: `.ci/run` (which runs `make test`) on a clean clone of commit 4e37c34 (three SIGNOFF PASS, 320 core-minutes on a shared machine). Min and max are over the corners and, where the row has
 them, the mismatch samples; typical is tt (at 433 MHz for S11). The core (mixer, I TIA,
 bias) is simulated from its extraction in every receiver bench; the Q TIA, the LO
 buffers and the trim DAC from their schematics. signoff labels a row "schematic"
@@ -89,7 +89,7 @@ extracted; those figures are not in `spec/`.
 | TIA loop phase margin with the mixer's baseband source impedance (extracted core) | I TIA loop opened at its feedback pins (Tian probe); R_th at each input; tt, ss_cold, ss_hot, ff_hot | 102.6 | 104.7 | 107.4 | deg | at least 45 | core extracted, rest schematic | met; worst at ss_cold |
 | Bias start-up from a supply ramp with power-down released: bias current within 2% of final (extracted core) | supplies ramp from 0 to VDD in 1 us, PD low; tt, ss_cold, ss_hot, ff_hot | 0.1898 | 0.2864 | 0.4886 | us | at most 2 | core extracted, rest schematic | met; worst at ss_cold |
 | Conversion gain of the real-number SystemVerilog model against the transistors | the model's conversion gain against the gain bench's; tt, ss_cold, ss_hot, ff_hot | 0.2006 | 0.2006 | 0.3029 | dB | at most 1 | core extracted, rest schematic | met; worst at ss_hot |
-| Input match S11 with the LO tuned to 400, 433 and 470 MHz (extracted core) | LO at 400, 433, 470 MHz; Z_in from the 0 / 180 deg tone runs over 20 LO cycles (0 deg after 0.4 us); tt, ss_cold, ss_hot, ff_hot | -15.97 | -14.59 | -10.54 | dB | at most -10 | core extracted, rest schematic | met (stretch); worst at ss_hot f_lo=470000000.0 |
+| Input match S11 with the LO tuned to 400, 433 and 470 MHz (extracted core) | LO at 400, 433, 470 MHz; Z_in at the RF pin from the 0 / 180 deg tone runs over 20 LO cycles (0 deg after 1.2 us of settling, 180 deg after 0.05 us from the mirrored state); tt, ss_cold, ss_hot, ff_hot | -15.87 | -14.24 | -10.08 | dB | at most -10 | core extracted, rest schematic | met (stretch); worst at ss_hot f_lo=470000000.0 |
 | Noise figure with a 0 dBm blocker at 21.65 MHz offset, from the model | 0 dBm blocker at 21.65 MHz offset, from the model; tt, ss_cold, ss_hot, ff_hot | 4.195 | 5.029 | 5.898 | dB | at most 15 | core extracted, rest schematic | met (stretch); worst at ss_hot |
 | Replica current after the supply-ramp start-up, against its nominal 180 uA at the corner's trim code | as bias_startup; replica current against 180 uA; tt, ss_cold, ss_hot, ff_hot | 0.1718 | 1.313 | 1.536 | % | at most 10 | core extracted, rest schematic | met; worst at ff_hot |
 | Replica current 20 us after power-down release, against its nominal 180 uA at the corner's trim code | as wake_time; replica current 20 us after release against 180 uA; tt, ss_cold, ss_hot, ff_hot | 0.1718 | 1.313 | 1.536 | % | at most 10 | core extracted, rest schematic | met; worst at ff_hot |
@@ -102,6 +102,7 @@ extracted; those figures are not in `spec/`.
 | Gain drop with a -6 dBm blocker at 21.65 MHz offset, 5 fixed-seed mismatch samples at ff_hot | as blocker_gain_drop; ff_hot; 5 fixed-seed mismatch samples at ff_hot | 0.5354 | - | 0.561 | dB | at most 1 | core extracted, rest schematic | met; worst at ff_hot sample 1 |
 | Smallest gap between adjacent LO phases at the switch gates, at the switches' conduction levels | LO at 433 MHz; gap at the switches' conduction levels, at the corner's V_CM; tt, ss_cold, ss_hot, ff_hot | 41.15 | 78.82 | 139.6 | ps | at least 5 | core extracted, rest schematic | met; worst at ff_hot |
 | Smallest gap between adjacent LO phases at the switch conduction levels, 20 fixed-seed mismatch samples | as lo_gap; ff_hot; 20 fixed-seed mismatch samples at ff_hot | 40.64 | - | 41.55 | ps | at least 5 | core extracted, rest schematic | met; worst at ff_hot sample 10 |
+| Settling of the s11 bench: change of the tone's I baseband output over the 0.4 us before the S11 window | as s11; change of the I output difference over the 0.4 us before the 0 deg window; tt, ss_cold, ss_hot, ff_hot | 0.01626 | 0.5587 | 0.6621 | % | at most 2 | core extracted, rest schematic | met; worst at ss_cold f_lo=433000000.0 |
 | Blocker 1 dB compression point of the real-number model, blocker at 21.65 MHz offset, its parameters from quick block runs at the corner | the model's blocker sweep at 21.65 MHz offset, its parameters from block runs at the corner; ff_hot | -4.611 | - | -4.611 | dBm | at least -6 | core extracted, rest schematic | met; worst at ff_hot |
 
 ## Curves
@@ -114,18 +115,18 @@ At tt (1.8 V, 27 C) on the extracted core, at the code the trim search chose (co
 ![Conversion gain against LO frequency](datasheet/gain_vs_flo.png)
 
 Gain bench, RF tone at f_LO, -40 dBm: 31.61 dB at 400 MHz, 31.61 dB at 417 MHz, 31.62 dB at 433 MHz, 31.58 dB at 450 MHz, 31.54 dB at 470 MHz. The squares at
-433 MHz are the sign-off run's corners (`.ci/run` on a clean clone of 03773c9).
-Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo` at commit 8c2e7e8.
+433 MHz are the sign-off run's corners (`.ci/run` on a clean clone of 4e37c34).
+Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo` at commit 2dae476.
 
 ### S11 against frequency
 
 ![S11 against frequency](datasheet/s11_vs_f.png)
 
-s11 bench, the LO tuned to each frequency and S11 read at f_LO, with the RF tone at f_LO
-and the 100 pF coupling and 0.5 pF pad in place: -15.01 dB at 400 MHz, -15.08 dB at 417 MHz, -14.59 dB at 433 MHz, -13.97 dB at 450 MHz, -14.1 dB at 470 MHz (Z_in 55.5 - j18.2 ohm, 55.4 - j18.1 ohm, 55.5 - j19.2 ohm, 55.7 - j20.8 ohm, 55.2 - j20.5 ohm). The corner points at 400, 433
-and 470 MHz are the sign-off run's (`.ci/run` on a clean clone of 03773c9). Between ngspice's solvers S11 moved up to
-0.6 dB (project overview: Simulation cost and settling), the figure's numerical scatter.
-Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo` at commit 8c2e7e8.
+s11 bench, the LO tuned to each frequency and S11 read at f_LO at the RF pin, after 1.2 us of
+settling, with the RF tone at f_LO and the 100 pF coupling and 0.5 pF pad in place:
+-14.75 dB at 400 MHz, -14.62 dB at 417 MHz, -14.24 dB at 433 MHz, -13.76 dB at 450 MHz, -13.87 dB at 470 MHz (Z_in 56.3 - j18.7 ohm, 56.3 - j19.0 ohm, 56.4 - j20.0 ohm, 56.1 - j21.3 ohm, 55.9 - j21.1 ohm). The corner points at 400, 433
+and 470 MHz are the sign-off run's (`.ci/run` on a clean clone of 4e37c34). Once settled, S11 at tt moved by 0.02 dB at 470 MHz and by up to 0.30 dB at 433 MHz between windows started from 0.8 to 2 us, the figure's numerical scatter (project overview: Simulation cost and settling; `signoff sim benches/s11settle.toml s11settle --corner tt --at f_lo=433e6,470e6 -j 2 --out build/signoff/settle_tt` at commit 2dae476).
+Run: `signoff sim signoff/pudrx.toml gain s11 --corner tt --at f_lo=400e6,417e6,433e6,450e6,470e6 -j 3 --out build/signoff/ds_lo` at commit 2dae476.
 
 ### Gain drop against blocker level
 
@@ -147,7 +148,7 @@ from the transistors and from the model.
 | ff_hot | -4.12 dBm | -4.61 dBm | -0.49 dB |
 
 tt: B1dB -0.9 dBm from the transistor points (linear between the two that bracket 1 dB). tt, model: B1dB -1.7 dBm. tt transistor points: 0.221 dB at -6 dBm, 0.4945 dB at -3 dBm, 0.9474 dB at -1 dBm, 2.015 dB at 1 dBm. ss_cold: B1dB 1.0 dBm from the transistor points (linear between the two that bracket 1 dB). ss_cold, model: B1dB 1.3 dBm. ss_cold transistor points: 0.1941 dB at -6 dBm, 0.4966 dB at -2 dBm, 0.7429 dB at 0 dBm, 1.24 dB at 2 dBm. ss_hot: B1dB -0.4 dBm from the transistor points (linear between the two that bracket 1 dB). ss_hot, model: B1dB -0.3 dBm. ss_hot transistor points: 0.2297 dB at -6 dBm, 0.4468 dB at -3 dBm, 0.8138 dB at -1 dBm, 1.483 dB at 1 dBm. ff_hot: B1dB -4.1 dBm from the transistor points (linear between the two that bracket 1 dB). ff_hot, model: B1dB -4.6 dBm. ff_hot transistor points: 0.5653 dB at -6 dBm, 0.744 dB at -5 dBm, 1.036 dB at -4 dBm, 1.466 dB at -3 dBm.
-Runs: `signoff sim signoff/pudrx.toml b1db --corner tt --at b1_lo=-3 --at b1_step=2 --at b1_n=3 --out build/signoff/b1dbsweep_tt` at commit f83595d; `python3 scripts/model_run.py --params model/params/tt.txt --out build/model/tt --print-curves` at commit 8c2e7e8; `signoff sim signoff/pudrx.toml b1db --corner ss_cold --at b1_lo=-2 --at b1_step=2 --at b1_n=3 --out build/signoff/b1dbsweep_ss_cold` at commit f83595d; `python3 scripts/model_run.py --params model/params/ss_cold.txt --out build/model/ss_cold --print-curves` at commit 8c2e7e8; `signoff sim signoff/pudrx.toml b1db --corner ss_hot --at b1_lo=-3 --at b1_step=2 --at b1_n=3 --out build/signoff/b1dbsweep_ss_hot` at commit f83595d; `python3 scripts/model_run.py --params model/params/ss_hot.txt --out build/model/ss_hot --print-curves` at commit 8c2e7e8; `signoff sim signoff/pudrx.toml b1db --corner ff_hot --at b1_lo=-5 --at b1_step=1 --at b1_n=3 --out build/signoff/b1dbsweep_ff_hot` at commit f83595d; `python3 scripts/model_run.py --params model/params/ff_hot.txt --out build/model/ff_hot --print-curves` at commit 8c2e7e8; the -6 dBm points: `.ci/run` on a clean clone of 03773c9.
+Runs: `signoff sim signoff/pudrx.toml b1db --corner tt --at b1_lo=-3 --at b1_step=2 --at b1_n=3 --out build/signoff/b1dbsweep_tt` at commit 2dae476; `python3 scripts/model_run.py --params model/params/tt.txt --out build/model/tt --print-curves` at commit 2dae476; `signoff sim signoff/pudrx.toml b1db --corner ss_cold --at b1_lo=-2 --at b1_step=2 --at b1_n=3 --out build/signoff/b1dbsweep_ss_cold` at commit 2dae476; `python3 scripts/model_run.py --params model/params/ss_cold.txt --out build/model/ss_cold --print-curves` at commit 2dae476; `signoff sim signoff/pudrx.toml b1db --corner ss_hot --at b1_lo=-3 --at b1_step=2 --at b1_n=3 --out build/signoff/b1dbsweep_ss_hot` at commit 2dae476; `python3 scripts/model_run.py --params model/params/ss_hot.txt --out build/model/ss_hot --print-curves` at commit 2dae476; `signoff sim signoff/pudrx.toml b1db --corner ff_hot --at b1_lo=-5 --at b1_step=1 --at b1_n=3 --out build/signoff/b1dbsweep_ff_hot` at commit 2dae476; `python3 scripts/model_run.py --params model/params/ff_hot.txt --out build/model/ff_hot --print-curves` at commit 2dae476; the -6 dBm points: `.ci/run` on a clean clone of 4e37c34.
 
 ### Filtering profile (model)
 
@@ -155,7 +156,7 @@ Runs: `signoff sim signoff/pudrx.toml b1db --corner tt --at b1_lo=-3 --at b1_ste
 
 The real-number model's conversion gain against the tone's offset from f_LO: the model,
 not the transistors.
-Runs: `python3 scripts/model_run.py --params model/params/tt.txt --out build/model/tt --print-curves` at commit 8c2e7e8; `python3 scripts/model_run.py --params model/params/ss_cold.txt --out build/model/ss_cold --print-curves` at commit 8c2e7e8; `python3 scripts/model_run.py --params model/params/ss_hot.txt --out build/model/ss_hot --print-curves` at commit 8c2e7e8; `python3 scripts/model_run.py --params model/params/ff_hot.txt --out build/model/ff_hot --print-curves` at commit 8c2e7e8.
+Runs: `python3 scripts/model_run.py --params model/params/tt.txt --out build/model/tt --print-curves` at commit 2dae476; `python3 scripts/model_run.py --params model/params/ss_cold.txt --out build/model/ss_cold --print-curves` at commit 2dae476; `python3 scripts/model_run.py --params model/params/ss_hot.txt --out build/model/ss_hot --print-curves` at commit 2dae476; `python3 scripts/model_run.py --params model/params/ff_hot.txt --out build/model/ff_hot --print-curves` at commit 2dae476.
 
 ### Noise figure estimate against IF
 
@@ -165,7 +166,7 @@ The specification's estimate (noise bench: .noise of the I TIA with R_th = 4 (R_
 at each input, plus the ideal 4-phase folding penalty, 0.91 dB) at each IF:
 14.95 dB at 10 kHz, 12.41 dB at 20 kHz, 9.52 dB at 50 kHz, 7.827 dB at 100 kHz, 6.609 dB at 200 kHz, 5.639 dB at 500 kHz, 5.259 dB at 1 MHz, 5.11 dB at 2 MHz, 5.436 dB at 5 MHz, 6.716 dB at 10 MHz, 9.74 dB at 20 MHz. The row's figure at 1 MHz, printed by the same runs:
 5.259 dB.
-Run: `signoff sim signoff/pudrx.toml noise --corner tt --at f_if=1e4,2e4,5e4,1e5,2e5,5e5,1e6,2e6,5e6,1e7,2e7 -j 3 --out build/signoff/ds_nf` at commit 8c2e7e8.
+Run: `signoff sim signoff/pudrx.toml noise --corner tt --at f_if=1e4,2e4,5e4,1e5,2e5,5e5,1e6,2e6,5e6,1e7,2e7 -j 3 --out build/signoff/ds_nf` at commit 2dae476.
 
 ### TIA current against trim code
 
@@ -176,7 +177,7 @@ static, at 1.62, 1.8 and 1.98 V and 27 C (the I TIA from the extraction, the Q T
 its schematic: the same DC circuit; the two agree to the 0.1 uA that the bench prints). At 1.8 V the I TIA draws 2.61 mA at
 code 0, 3.795 mA at code 8 and 4.827 mA at code 15 (nominal
 3.744 mA): 3.95 % of nominal a code step on average.
-Runs: `PUDRX_TRIM_CODE=N python3 scripts/datasheet.py record -- signoff sim signoff/pudrx.toml trimcode --corner tt --out build/signoff/ds_trim_N` for N = 0 to 15, at commit 8c2e7e8.
+Runs: `PUDRX_TRIM_CODE=N python3 scripts/datasheet.py record -- signoff sim signoff/pudrx.toml trimcode --corner tt --out build/signoff/ds_trim_N` for N = 0 to 15, at commit 2dae476.
 
 ### Wake-up after power-down
 
@@ -187,7 +188,7 @@ for 20 us and then released, RF held by the keeper in power-down. The replica cu
 settles at 182.4 uA (nominal 180 uA) and the output CMs at
 0.6216 V (I) and 0.6214 V (Q); the wake time, the
 last exit from +-2 % and +-10 mV of those, is 0.6105 us (dotted line).
-Run: `signoff sim signoff/pudrx.toml wakewave --corner tt --out build/signoff/ds_wake` at commit 8c2e7e8.
+Run: `signoff sim signoff/pudrx.toml wakewave --corner tt --out build/signoff/ds_wake` at commit 2dae476.
 
 ## Layout
 
@@ -209,7 +210,9 @@ the row "TIA quiescent current after trim" is taken after it: worst 4.303 % at
 ss_cold sample 10 (limit 10 %). At tt the search chose code 8. Each code step raises the TIA
 current by 3.95 % of nominal on average at tt (curve above). The benches read
 the replica current at a 0 V probe on the replica's own supply, which the top level joins
-to VDDA: pudrx has no pin of its own that carries it.
+to VDDA: pudrx has no pin of its own that carries it. On a part, the code is chosen the same
+way from the VDDA current with PD low and the LO static, against the typical part's
+8.01 mA at code 8 (the trim curve's run at code 8 and 1.8 V).
 
 **Power-down timing.** PD = 1 opens every mixer switch, turns the TIAs and the bias off
 and leaves the keeper on, which holds RF and the TIA inputs near their active common mode;
@@ -225,14 +228,16 @@ The wake benches hold the LO static: a wake-up with the LO running was not simul
 **AC coupling and pad.** RF is DC-coupled to the mixer switches and sits at the input
 common mode, which the part sets. Couple the antenna through 100 pF (C0G; 3.7 ohm at
 433 MHz). Every bench has the 100 pF in series with the 50 ohm source and 0.5 pF of pad
-and ESD from the RF pin to VSS; the S11 and gain figures include both. In power-down the
+and ESD from the RF pin to VSS. The gain figures include both. S11 is read at the RF pin,
+so the 100 pF lies outside its plane. Seen from the source through the 100 pF, S11 fails
+-10 dB at ss_hot at 433 and 470 MHz. In power-down the
 keeper holds RF near its active level (under 1 uA), so the 100 pF keeps its charge for the
 wake-up; the rows with RF precharged to 0 V and to VDD during power-down cover the case
 where something else pulls RF away.
 
 ## What was run and what was not
 
-- Electrical characteristics: the sign-off run in `spec/` (`.ci/run` (which runs `make test`) on a clean clone of commit 03773c9 (three SIGNOFF PASS, 197 core-minutes)).
+- Electrical characteristics: the sign-off run in `spec/` (`.ci/run` (which runs `make test`) on a clean clone of commit 4e37c34 (three SIGNOFF PASS, 320 core-minutes on a shared machine)).
 - Curves: at tt only, but for the gain drop against blocker level (tt and ff_hot). No
   curve was run at the other corners or at the crossed corners.
 - The noise figures are the specification's estimate from .noise of the TIA, not a noise
@@ -246,4 +251,4 @@ The project's pending list, as it stands:
 
 | Item | Reason |
 |---|---|
-| ci_budget | not met: `.ci/run` on a clean clone of 03773c9 used 197 core-minutes of user plus system time (34 minutes on 8 cores; 10.56 million transient Newton iterations, 28 % fewer than the benches of f269dd7) against the 150 aimed at. Three attempts (design notes, simulation cost): looser step control moved the blocker's drop by more than its 0.05 dB scatter (withdrawn); the 180 deg runs of the gain, S11 and model benches start from the 0 deg run's mirrored state, with shorter windows where the specification sets none (kept: 276 to 197 core-minutes); the blocker's 180 deg runs started the same way read the drop 0.04 to 0.07 dB low (withdrawn). The blocker rows (the specification's 100-cycle window, four runs each at 4 corners and 5 mismatch samples: 77 core-minutes of simulation) cost most; blocker_gain_drop_mismatch or s11 would have to run fewer samples or points to fit (README: Simulation cost) |
+| ci_budget | not met: `.ci/run` on a clean clone of 4e37c34 used 320 core-minutes of user plus system time with other simulations sharing the 8-core machine (58 minutes; 13.63 million transient Newton iterations), about 240 for a quiet run: the quiet run of 03773c9 took 197 with 10.56 million, and S11's settling of 1.2 us (design notes, input match) added 3.07 million. That is against the 150 aimed at and over the 180 that CI's two-core budget allows; on two cores a quiet run would take about 120 minutes. Three attempts (design notes, simulation cost): looser step control moved the blocker's drop by more than its 0.05 dB scatter (withdrawn); the 180 deg runs of the gain, S11 and model benches start from the 0 deg run's mirrored state, with shorter windows where the specification sets none (kept: 14.75 to 10.56 million iterations); the blocker's 180 deg runs started the same way read the drop 0.04 to 0.07 dB low (withdrawn). The blocker rows (the specification's 100-cycle window, four runs each at 4 corners and 5 mismatch samples: 5.63 million iterations) and the s11 bench (5.15 million) cost most; blocker_gain_drop_mismatch or s11 would have to run fewer samples or points to fit (README: Simulation cost) |
