@@ -328,12 +328,12 @@ benches live in `benches/unit/` with their configurations `benches/unit/*.toml` 
 - **Keeper off-centre after the follower moved to l=0.65** (-61 mV at ff_hot). Fix: six
   devices in its stack and a narrower native (w=1.2).
 - **The datasheet gave no way to trim a part.** Its trim note chose the code from the
-  replica current, which no pin carries. A part left at code 8 misses the trimmed-
-  current row's 10 %: at 27 C and 1.8 V its TIA current lay -8 to -14 % off nominal at
-  ss and +11 to +18 % at ff over eight fixed-seed samples each, and choosing the code
-  nearest to the typical part's VDDA current at code 8 (PD low, LO static) kept it
-  within 3.2 % over tt, ss, ff and 20 samples. Those figures were found before this fix
-  and were not rerun for it. Fix: the note gives that procedure, against the typical
+  replica current, which no pin carries. A part left at code 8 misses the
+  trimmed-current row's 10 %: at 27 C and 1.8 V its TIA current lay -8 to -14 % off
+  nominal at ss and +11 to +18 % at ff over eight fixed-seed samples each, and choosing
+  the code nearest to the typical part's VDDA current at code 8 (PD low, LO static) kept
+  it within 3.2 % over tt, ss, ff and 20 samples. Those figures were found before this
+  fix and were not rerun for it. Fix: the note gives that procedure, against the typical
   part's 8.01 mA (`make trim CODE=8` at c8e977d, which now prints the VDDA current).
 
 ## Model (model/pudrx.sv, scripts/model.py, the model bench)
