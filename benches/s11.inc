@@ -78,9 +78,9 @@ foreach m_ph 0 180
       set m_settle = "$&m_set"
     end
   end
-* The window's DC comes off before the products. With the RF pin's 0.6 V left in
-* them, S11 at 470 MHz stepped by up to 0.3 dB as the window moved on by 0.1 us,
-* with the baseband already settled.
+* The window's DC comes off before the products. With the RF pin's DC (0.5 to
+* 0.85 V) left in them, S11 at 470 MHz stepped by up to 0.3 dB as the window moved
+* on by 0.1 us, with the baseband already settled.
   meas tran m_rf avg v(rf) from=$m_t1 to=$m_t2
   meas tran m_i0 avg i(vrfi) from=$m_t1 to=$m_t2
   let m_vc = (v(rf) - m_rf) * cos(2 * pi * $m_fs * time)

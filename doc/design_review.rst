@@ -7,10 +7,10 @@ pudrx design review: cases and status
 
 The table holds every case raised against the plan and the design: the plan's design
 review (F1 to F8), the second review of the plan, the review of the first cut, the
-review of the receiver as signed off and later findings on its benches and datasheet. Severity is high where a binding row could fail
-or pass falsely, medium where a figure or check of the project's own was wrong, and low
-for cost and process. "CI run" is the clean-clone ``.ci/run`` of commit 4e37c34, whose
-figures are in the README's results.
+review of the receiver as signed off and later findings on its benches and datasheet.
+Severity is high where a binding row could fail or pass falsely, medium where a figure
+or check of the project's own was wrong, and low for cost and process. "CI run" is the
+clean-clone ``.ci/run`` of commit 4e37c34, whose figures are in the README's results.
 
 .. list-table::
    :header-rows: 1
